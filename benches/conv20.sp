@@ -1,0 +1,6 @@
+* conv20  converter at Vin 20 mV, 16 cycles from EN
+.param vin=0.02 ten=11.05u
+.include $ROOT/benches/harvester.inc
+.include $ROOT/benches/converter.inc
+.include $ROOT/benches/converter.ctl
+.end

@@ -1,0 +1,211 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
+T {input diode, long for matching, stays under 0.8 V for the bias output} 150 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MB2 W=20 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 190 0 1 {name=l5 lab=b2}
+C {lab_pin.sym} -20 220 0 0 {name=l6 lab=ib}
+C {lab_pin.sym} 20 250 0 1 {name=l7 lab=b3}
+C {lab_pin.sym} 20 220 0 1 {name=l8 lab=VSS}
+T {times 20, only inside the active window} 150 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MB3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 410 0 1 {name=l9 lab=b3}
+C {lab_pin.sym} -20 440 0 0 {name=l10 lab=en}
+C {lab_pin.sym} 20 470 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 20 440 0 1 {name=l12 lab=VSS}
+T {enable} 150 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MB4 W=8 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 690 0 1 {name=l13 lab=b2}
+C {lab_pin.sym} -20 660 0 0 {name=l14 lab=b2}
+C {lab_pin.sym} 20 630 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} 20 660 0 1 {name=l16 lab=VDD}
+T {fold, wide so that it and the leg diode fit in 1.6 V at ss_cold} 150 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MB5 W=8 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 910 0 1 {name=l17 lab=vb}
+C {lab_pin.sym} -20 880 0 0 {name=l18 lab=b2}
+C {lab_pin.sym} 20 850 0 1 {name=l19 lab=VDD}
+C {lab_pin.sym} 20 880 0 1 {name=l20 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MB6 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l21 lab=vb}
+C {lab_pin.sym} -20 1100 0 0 {name=l22 lab=vb}
+C {lab_pin.sym} 20 1130 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 20 1100 0 1 {name=l24 lab=VSS}
+T {2 uA diode sets the leg bias, long for matching} 150 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1320 0 0 {name=CB1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1290 0 0 {name=l25 lab=vb}
+C {lab_pin.sym} 0 1350 0 0 {name=l26 lab=VSS}
+T {holds vb against the kick of the leg sources} 150 1310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=MPRE W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l27 lab=x}
+C {lab_pin.sym} -20 1540 0 0 {name=l28 lab=noff}
+C {lab_pin.sym} 20 1510 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 20 1540 0 1 {name=l30 lab=VDD}
+T {precharge while MN is on} 150 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MC0 W=3.4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 1 {name=l31 lab=x}
+C {lab_pin.sym} -20 1760 0 0 {name=l32 lab=vb}
+C {lab_pin.sym} 20 1790 0 1 {name=l33 lab=w}
+C {lab_pin.sym} 20 1760 0 1 {name=l34 lab=VSS}
+T {M0, always on, longest delay for 20 mV against the 35 fF of the legs and the trip gate} 150 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1980 0 0 {name=MC1 W=6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1950 0 1 {name=l35 lab=x}
+C {lab_pin.sym} -20 1980 0 0 {name=l36 lab=vb}
+C {lab_pin.sym} 20 2010 0 1 {name=l37 lab=y1}
+C {lab_pin.sym} 20 1980 0 1 {name=l38 lab=VSS}
+T {seven equal legs} 150 1970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MC2 W=6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 1 {name=l39 lab=x}
+C {lab_pin.sym} 680 0 0 0 {name=l40 lab=vb}
+C {lab_pin.sym} 720 30 0 1 {name=l41 lab=y2}
+C {lab_pin.sym} 720 0 0 1 {name=l42 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 220 0 0 {name=MC3 W=6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 190 0 1 {name=l43 lab=x}
+C {lab_pin.sym} 680 220 0 0 {name=l44 lab=vb}
+C {lab_pin.sym} 720 250 0 1 {name=l45 lab=y3}
+C {lab_pin.sym} 720 220 0 1 {name=l46 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 440 0 0 {name=MC4 W=6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 410 0 1 {name=l47 lab=x}
+C {lab_pin.sym} 680 440 0 0 {name=l48 lab=vb}
+C {lab_pin.sym} 720 470 0 1 {name=l49 lab=y4}
+C {lab_pin.sym} 720 440 0 1 {name=l50 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 660 0 0 {name=MC5 W=6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 630 0 1 {name=l51 lab=x}
+C {lab_pin.sym} 680 660 0 0 {name=l52 lab=vb}
+C {lab_pin.sym} 720 690 0 1 {name=l53 lab=y5}
+C {lab_pin.sym} 720 660 0 1 {name=l54 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 880 0 0 {name=MC6 W=6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 850 0 1 {name=l55 lab=x}
+C {lab_pin.sym} 680 880 0 0 {name=l56 lab=vb}
+C {lab_pin.sym} 720 910 0 1 {name=l57 lab=y6}
+C {lab_pin.sym} 720 880 0 1 {name=l58 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1100 0 0 {name=MC7 W=6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 1070 0 1 {name=l59 lab=x}
+C {lab_pin.sym} 680 1100 0 0 {name=l60 lab=vb}
+C {lab_pin.sym} 720 1130 0 1 {name=l61 lab=y7}
+C {lab_pin.sym} 720 1100 0 1 {name=l62 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1320 0 0 {name=MS1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 1290 0 1 {name=l63 lab=y1}
+C {lab_pin.sym} 680 1320 0 0 {name=l64 lab=sw0}
+C {lab_pin.sym} 720 1350 0 1 {name=l65 lab=w}
+C {lab_pin.sym} 720 1320 0 1 {name=l66 lab=VSS}
+T {leg switches, static within a cycle} 850 1310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1540 0 0 {name=MS2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 1510 0 1 {name=l67 lab=y2}
+C {lab_pin.sym} 680 1540 0 0 {name=l68 lab=sw1}
+C {lab_pin.sym} 720 1570 0 1 {name=l69 lab=w}
+C {lab_pin.sym} 720 1540 0 1 {name=l70 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1760 0 0 {name=MS3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 1730 0 1 {name=l71 lab=y3}
+C {lab_pin.sym} 680 1760 0 0 {name=l72 lab=sw2}
+C {lab_pin.sym} 720 1790 0 1 {name=l73 lab=w}
+C {lab_pin.sym} 720 1760 0 1 {name=l74 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1980 0 0 {name=MS4 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 1950 0 1 {name=l75 lab=y4}
+C {lab_pin.sym} 680 1980 0 0 {name=l76 lab=sw3}
+C {lab_pin.sym} 720 2010 0 1 {name=l77 lab=w}
+C {lab_pin.sym} 720 1980 0 1 {name=l78 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MS5 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 1 {name=l79 lab=y5}
+C {lab_pin.sym} 1380 0 0 0 {name=l80 lab=sw4}
+C {lab_pin.sym} 1420 30 0 1 {name=l81 lab=w}
+C {lab_pin.sym} 1420 0 0 1 {name=l82 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 220 0 0 {name=MS6 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 190 0 1 {name=l83 lab=y6}
+C {lab_pin.sym} 1380 220 0 0 {name=l84 lab=sw5}
+C {lab_pin.sym} 1420 250 0 1 {name=l85 lab=w}
+C {lab_pin.sym} 1420 220 0 1 {name=l86 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 440 0 0 {name=MS7 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 410 0 1 {name=l87 lab=y7}
+C {lab_pin.sym} 1380 440 0 0 {name=l88 lab=sw6}
+C {lab_pin.sym} 1420 470 0 1 {name=l89 lab=w}
+C {lab_pin.sym} 1420 440 0 1 {name=l90 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 660 0 0 {name=MSW W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 630 0 1 {name=l91 lab=w}
+C {lab_pin.sym} 1380 660 0 0 {name=l92 lab=noff}
+C {lab_pin.sym} 1420 690 0 1 {name=l93 lab=VSS}
+C {lab_pin.sym} 1420 660 0 1 {name=l94 lab=VSS}
+T {starts the delay at the same edge that turns MN off, below the sources so no charge is shared} 1550 650 0 0 0.2 0.2 {}
+C {sky130_stdcells/or3_1.sym} 1400 880 0 0 {name=XL1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1340 840 0 0 {name=l95 lab=rst}
+C {lab_pin.sym} 1340 880 0 0 {name=l96 lab=toff}
+C {lab_pin.sym} 1340 920 0 0 {name=l97 lab=done}
+C {lab_pin.sym} 1460 880 0 1 {name=l98 lab=r}
+T {reset-dominant on-latch} 1550 870 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 1400 1100 0 0 {name=XL2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1340 1080 0 0 {name=l99 lab=x}
+C {lab_pin.sym} 1340 1120 0 0 {name=l100 lab=r}
+C {lab_pin.sym} 1460 1100 0 1 {name=l101 lab=s}
+T {trip detector and set gate} 1550 1090 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 1400 1320 0 0 {name=XL3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1340 1300 0 0 {name=l102 lab=s}
+C {lab_pin.sym} 1340 1340 0 0 {name=l103 lab=pon_l}
+C {lab_pin.sym} 1460 1320 0 1 {name=l104 lab=qb}
+C {sky130_stdcells/nor2_1.sym} 1400 1540 0 0 {name=XL4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1340 1520 0 0 {name=l105 lab=r}
+C {lab_pin.sym} 1340 1560 0 0 {name=l106 lab=qb}
+C {lab_pin.sym} 1460 1540 0 1 {name=l107 lab=pon_l}
+C {sky130_stdcells/nand2_1.sym} 1400 1760 0 0 {name=XR1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1340 1740 0 0 {name=l108 lab=noff}
+C {lab_pin.sym} 1340 1780 0 0 {name=l109 lab=run}
+C {lab_pin.sym} 1460 1760 0 1 {name=l110 lab=rst}
+T {reset while NON is high or run is low} 1550 1750 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1400 1980 0 0 {name=XR2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1360 1980 0 0 {name=l111 lab=run}
+C {lab_pin.sym} 1440 1980 0 1 {name=l112 lab=runb}
+C {sky130_stdcells/inv_1.sym} 2100 0 0 0 {name=XR3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2060 0 0 0 {name=l113 lab=noff}
+C {lab_pin.sym} 2140 0 0 1 {name=l114 lab=nong}
+C {sky130_stdcells/or2_1.sym} 2100 220 0 0 {name=XR4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2040 200 0 0 {name=l115 lab=toff}
+C {lab_pin.sym} 2040 240 0 0 {name=l116 lab=runb}
+C {lab_pin.sym} 2160 220 0 1 {name=l117 lab=block}
+T {a mid-cycle start of run must not set the latch} 2250 210 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 2100 440 0 0 {name=XL5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2040 420 0 0 {name=l118 lab=nong}
+C {lab_pin.sym} 2040 460 0 0 {name=l119 lab=doneb}
+C {lab_pin.sym} 2160 440 0 1 {name=l120 lab=done}
+T {one set per cycle, armed by the next NON} 2250 430 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 2100 660 0 0 {name=XL6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2040 640 0 0 {name=l121 lab=block}
+C {lab_pin.sym} 2040 680 0 0 {name=l122 lab=done}
+C {lab_pin.sym} 2160 660 0 1 {name=l123 lab=doneb}
+C {sky130_stdcells/inv_2.sym} 2100 880 0 0 {name=XD1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2060 880 0 0 {name=l124 lab=qb}
+C {lab_pin.sym} 2140 880 0 1 {name=l125 lab=pon}
+C {sky130_stdcells/inv_4.sym} 2100 1100 0 0 {name=XD2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2060 1100 0 0 {name=l126 lab=pon}
+C {lab_pin.sym} 2140 1100 0 1 {name=l127 lab=pdrv}
+T {first pFET driver stage} 2250 1090 0 0 0.2 0.2 {}
+C {capa.sym} 2100 1320 0 0 {name=Cw1 value=3f m=1}
+C {lab_pin.sym} 2100 1290 0 0 {name=l128 lab=x}
+C {lab_pin.sym} 2100 1350 0 0 {name=l129 lab=VSS}
+T {wire load estimate} 2250 1310 0 0 0.2 0.2 {}
+C {capa.sym} 2100 1540 0 0 {name=Cw2 value=5f m=1}
+C {lab_pin.sym} 2100 1510 0 0 {name=l130 lab=pon}
+C {lab_pin.sym} 2100 1570 0 0 {name=l131 lab=VSS}
+T {wire load estimate, to the timer} 2250 1530 0 0 0.2 0.2 {}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=noff}
+C {ipin.sym} -400 40 0 0 {name=p2 lab=sw6}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=sw5}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=sw4}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=sw3}
+C {ipin.sym} -400 200 0 0 {name=p6 lab=sw2}
+C {ipin.sym} -400 240 0 0 {name=p7 lab=sw1}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=sw0}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=toff}
+C {ipin.sym} -400 360 0 0 {name=p10 lab=run}
+C {ipin.sym} -400 400 0 0 {name=p11 lab=en}
+C {iopin.sym} -400 440 0 0 {name=p12 lab=ib}
+C {opin.sym} -400 480 0 0 {name=p13 lab=pon}
+C {opin.sym} -400 520 0 0 {name=p14 lab=pdrv}
+C {iopin.sym} -400 560 0 0 {name=p15 lab=VDD}
+C {iopin.sym} -400 600 0 0 {name=p16 lab=VSS}
+T {Adaptive dead-time delay, pFET on-latch and first pFET driver stages} -400 -240 0 0 0.3 0.3 {}

@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -50 80 -50 {}
+L 4 -80 50 80 50 {}
+L 4 -80 -50 -80 50 {}
+L 4 80 -50 80 50 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=pdrv dir=in}
+L 4 -100 -30 -80 -30 {}
+T {pdrv} -75 -36 0 0 0.2 0.2 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=pg dir=out}
+L 4 100 -30 80 -30 {}
+T {pg} 75 -36 0 1 0.2 0.2 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=LX dir=inout}
+L 4 -100 -10 -80 -10 {}
+T {LX} -75 -16 0 0 0.2 0.2 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=VOUT dir=inout}
+L 4 -100 10 -80 10 {}
+T {VOUT} -75 4 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=VSS dir=inout}
+L 4 -100 30 -80 30 {}
+T {VSS} -75 24 0 0 0.2 0.2 {}
+T {@symname} 0 -75 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 55 0 0 0.2 0.2 {hcenter=true}

@@ -1,0 +1,105 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_stdcells/and2_1.sym} 0 0 0 0 {name=XG1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -60 -20 0 0 {name=l1 lab=non}
+C {lab_pin.sym} -60 20 0 0 {name=l2 lab=run}
+C {lab_pin.sym} 60 0 0 1 {name=l3 lab=non_g}
+T {NON passes only while run is high} 150 -10 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_2.sym} 0 220 0 0 {name=XG2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -40 220 0 0 {name=l4 lab=non_g}
+C {lab_pin.sym} 40 220 0 1 {name=l5 lab=noff}
+T {drives the delay stage switches} 150 210 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 0 440 0 0 {name=XG3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -40 440 0 0 {name=l6 lab=run}
+C {lab_pin.sym} 40 440 0 1 {name=l7 lab=runb}
+C {sky130_stdcells/buf_1.sym} 0 660 0 0 {name=XP1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -40 660 0 0 {name=l8 lab=pg}
+C {lab_pin.sym} 40 660 0 1 {name=l9 lab=pgok}
+T {MP gate sensed high} 150 650 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 0 880 0 0 {name=XS1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -40 880 0 0 {name=l10 lab=pgok}
+C {lab_pin.sym} 40 880 0 1 {name=l11 lab=sa1}
+T {strobe about 2 ns after MP has opened, four cells of 0.45 ns} 150 870 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 0 1100 0 0 {name=XS2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -40 1100 0 0 {name=l12 lab=sa1}
+C {lab_pin.sym} 40 1100 0 1 {name=l13 lab=sa2}
+C {sky130_stdcells/dlygate4sd3_1.sym} 0 1320 0 0 {name=XS3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -40 1320 0 0 {name=l14 lab=sa2}
+C {lab_pin.sym} 40 1320 0 1 {name=l15 lab=sa3}
+C {sky130_stdcells/dlygate4sd3_1.sym} 0 1540 0 0 {name=XS4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -40 1540 0 0 {name=l16 lab=sa3}
+C {lab_pin.sym} 40 1540 0 1 {name=l17 lab=sd1}
+C {sky130_stdcells/dlygate4sd3_1.sym} 0 1760 0 0 {name=XS5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -40 1760 0 0 {name=l18 lab=sd1}
+C {lab_pin.sym} 40 1760 0 1 {name=l19 lab=sb1}
+T {strobe width about 2 ns} 150 1750 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 0 1980 0 0 {name=XS6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -40 1980 0 0 {name=l20 lab=sb1}
+C {lab_pin.sym} 40 1980 0 1 {name=l21 lab=sb2}
+C {sky130_stdcells/dlygate4sd3_1.sym} 700 0 0 0 {name=XS7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 660 0 0 0 {name=l22 lab=sb2}
+C {lab_pin.sym} 740 0 0 1 {name=l23 lab=sb3}
+C {sky130_stdcells/dlygate4sd3_1.sym} 700 220 0 0 {name=XS8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 660 220 0 0 {name=l24 lab=sb3}
+C {lab_pin.sym} 740 220 0 1 {name=l25 lab=sd2}
+C {sky130_stdcells/inv_1.sym} 700 440 0 0 {name=XS9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 660 440 0 0 {name=l26 lab=sd2}
+C {lab_pin.sym} 740 440 0 1 {name=l27 lab=sd2b}
+C {sky130_stdcells/and2_1.sym} 700 660 0 0 {name=XS10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 640 640 0 0 {name=l28 lab=sd1}
+C {lab_pin.sym} 640 680 0 0 {name=l29 lab=sd2b}
+C {lab_pin.sym} 760 660 0 1 {name=l30 lab=strobe}
+C {sky130_stdcells/dlygate4sd3_1.sym} 700 880 0 0 {name=XC1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 660 880 0 0 {name=l31 lab=noff}
+C {lab_pin.sym} 740 880 0 1 {name=l32 lab=cd1}
+T {clear pulse at NON falling} 850 870 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 700 1100 0 0 {name=XC2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 660 1100 0 0 {name=l33 lab=cd1}
+C {lab_pin.sym} 740 1100 0 1 {name=l34 lab=cd1b}
+C {sky130_stdcells/and2_1.sym} 700 1320 0 0 {name=XC3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 640 1300 0 0 {name=l35 lab=noff}
+C {lab_pin.sym} 640 1340 0 0 {name=l36 lab=cd1b}
+C {lab_pin.sym} 760 1320 0 1 {name=l37 lab=clear}
+C {sky130_stdcells/inv_1.sym} 700 1540 0 0 {name=XD1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 660 1540 0 0 {name=l38 lab=cmp_valid}
+C {lab_pin.sym} 740 1540 0 1 {name=l39 lab=cvb}
+C {sky130_stdcells/nor2_1.sym} 700 1760 0 0 {name=XD2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 640 1740 0 0 {name=l40 lab=non}
+C {lab_pin.sym} 640 1780 0 0 {name=l41 lab=cvb}
+C {lab_pin.sym} 760 1760 0 1 {name=l42 lab=damp}
+T {damper on from the decision to the next NON} 850 1750 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 700 1980 0 0 {name=XE1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 640 1960 0 0 {name=l43 lab=runb}
+C {lab_pin.sym} 640 2000 0 0 {name=l44 lab=damp}
+C {lab_pin.sym} 760 1980 0 1 {name=l45 lab=en}
+T {timer and delay bias only inside the active window} 850 1970 0 0 0.2 0.2 {}
+C {capa.sym} 1400 0 0 0 {name=Cw1 value=5f m=1}
+C {lab_pin.sym} 1400 -30 0 0 {name=l46 lab=non_g}
+C {lab_pin.sym} 1400 30 0 0 {name=l47 lab=VSS}
+T {wire load estimate} 1550 -10 0 0 0.2 0.2 {}
+C {capa.sym} 1400 220 0 0 {name=Cw2 value=5f m=1}
+C {lab_pin.sym} 1400 190 0 0 {name=l48 lab=noff}
+C {lab_pin.sym} 1400 250 0 0 {name=l49 lab=VSS}
+T {wire load estimate} 1550 210 0 0 0.2 0.2 {}
+C {capa.sym} 1400 440 0 0 {name=Cw3 value=10f m=1}
+C {lab_pin.sym} 1400 410 0 0 {name=l50 lab=pg}
+C {lab_pin.sym} 1400 470 0 0 {name=l51 lab=VSS}
+T {wire load estimate, sense tap on the MP gate bus} 1550 430 0 0 0.2 0.2 {}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=non}
+C {ipin.sym} -400 40 0 0 {name=p2 lab=run}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=pg}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=cmp_valid}
+C {opin.sym} -400 160 0 0 {name=p5 lab=non_g}
+C {opin.sym} -400 200 0 0 {name=p6 lab=noff}
+C {opin.sym} -400 240 0 0 {name=p7 lab=pgok}
+C {opin.sym} -400 280 0 0 {name=p8 lab=strobe}
+C {opin.sym} -400 320 0 0 {name=p9 lab=clear}
+C {opin.sym} -400 360 0 0 {name=p10 lab=damp}
+C {opin.sym} -400 400 0 0 {name=p11 lab=en}
+C {iopin.sym} -400 440 0 0 {name=p12 lab=VDD}
+C {iopin.sym} -400 480 0 0 {name=p13 lab=VSS}
+T {Cycle timing glue: NON gating, strobe, clear, damper and enables} -400 -240 0 0 0.3 0.3 {}

@@ -1,0 +1,77 @@
+=======================
+uluboost design review
+=======================
+
+1. Findings
+===========
+
+The plan was reviewed against the specification before design work, and
+again by a second reading that worked cases through it without simulation.
+Each finding below is listed with its failing case, its severity, the fix
+that is now in the design and the test or run that covers it. A finding
+whose covering run is not built yet is listed in signoff/pending.
+
+The findings of the first review are given in the table below.
+
+===== ================================================ ======== ============================================== ==============================================
+Item  Failing case                                     Severity Fix or reason for none                         Covered by
+===== ================================================ ======== ============================================== ==============================================
+R1    At 20 mV LX rises along a quarter sine, so a     high     The decoder table follows tacc = sqrt(L Cx)    dead_time_20 (conv20, every corner),
+      table built on Cx L / tauP aims 0.5 to 0.8 ns             atan(sqrt(L Cx) / tauP) with the locked        dead_time_20_mismatch (dtedge)
+      long and reaches +2.7 ns with the allowances.             on-time.
+R1b   The 20 mV code dithers across a decoder group    high     Codes 0 to 5 share the 20 mV setting, which    dead_time_20 at ss_cold, the code log of conv20
+      edge at ss_cold, and M0 alone lands +2.2 to               is also the fixed maximum dead time.
+      +3.4 ns late.
+R2    At 20 mV the locked code stays in one group at   medium   The delay legs run from a current that is      dead_time_20 at ss_cold and ff_hot
+      every corner, so the decoder cannot follow the            nearly flat in temperature (ulb_bias ibd, -3.5
+      corner.                                                   % from 0 to 70 C) and the delay is C V / I
+                                                                with the trip point a fraction of VDD.
+R2b   A timer step that follows 1/ib is 3.0 ns at      high     The DAC current into a poly resistor sets the  izcs_20 and izcs_150 (every corner), timer
+      ss_cold and 1.2 ns at ff_hot.                             threshold and the same bias charges a MIM      rows of the tmr bench
+                                                                ramp.
+R3    EN falling near a NON edge cuts NON into a runt  high     run and bias_en change at the CLK falling      modes_safe (modes bench, every corner)
+      and stops the bias inside a cycle, so MP can              edge, bias_en stays high one cycle after run
+      stay on through the sleep.                                falls, and the on-latch is reset by toff, by
+                                                                run low and by NON high.
+R4    An EN glitch or a reset in the wind-down starts  high     SEARCH waits for a synchronised ready flag,    modes_safe (EN pulse of 10 us, RST_N in the
+      a search on a cold bias with an unbounded                 the timer's VDD-powered one-shot ends the      wind-down), tmr.oneshot_ns with the bias off
+      on-time.                                                  on-time, and the latch resets with run low.
+R5    MP leakage at ff_hot costs about 10 points of    high     MP and the last driver pull-ups are            eff100 (leak_mp_na, efficiency at ff_hot),
+      efficiency.                                               pfet_01v8_hvt.                                 idis
+R6    A missing decision reads as too long, so the     medium   The timer starts when the on-latch sets, the   RTL testbench (missing decisions), modes bench
+      code can stick at 0.                                      comparator reports cmp_valid, and a cycle      (Vin stepped from 0 to 20 mV while enabled)
+                                                                without a valid decision counts as too short.
+R7    A mismatch bench at one fixed code can pass      medium   dtedge runs both codes of the tracking pair at dtedge, compared with the code logs of conv20
+      while the converter fails.                                each Vin with the inductor at that Ipk.        and conv150 at tt
+R8    LX reaches Vout + 0.65 V and -0.7 V across the   medium   No change: a cascode would double the switch   vdg and vds figures printed by conv20 and
+      thin-oxide switches.                                      width and gate charge. The damper and the      conv150
+                                                                comparator input are thick oxide.
+R9    A model without control power cannot agree with  high     The model takes the VDD charge per cycle, the  model_agreement (model not built yet)
+      the transistors within 2 points.                          quiescent current and the leakage.
+R10   Without a maximum step a converter run takes     medium   Each converter bench sets a 10 ns maximum      CPU time in each converter log
+      over 300k points.                                         step and places time points every 0.5 ns in
+                                                                the switching window only.
+R11   Gate-drive overhead was counted at 35% instead   low      The budget carries 60% overhead.               control_power (eff100)
+      of about 60%.
+===== ================================================ ======== ============================================== ==============================================
+
+2. Second reading
+=================
+
+The second reading found three more cases. Their status is given in the
+table below.
+
+===== ================================================ ======== ============================================== ==============================================
+Item  Failing case                                     Severity Fix or reason for none                         Covered by
+===== ================================================ ======== ============================================== ==============================================
+S1    An early pFET charges LX to Vout within 0.2 ns,  high     The measurement takes the crossing from LX's   tests/test_deadtime.py (a pFET closing 1.9 ns
+      so a crossing read after MP conducts reports              own rise before MP conducts and extrapolates   early must read -1.9 ns), dead_time rows
+      about -0.2 ns for a -1.9 ns error.                        it when MP closes first.
+S2    With EN rising just after a CLK fall, bias_en    high     EN starts the bias directly, the state         lock_20, lock_100, lock_150 with EN raised
+      and the synchroniser push lock to 12.5 or 13.5            register is the second synchroniser stage,     50 ns after a CLK fall
+      cycles, and the benches fixed no EN phase.                and every lock bench raises EN 50 ns after a
+                                                                CLK fall.
+S3    At 40 mV the code can settle in the shared       medium   The decoder is indexed by the upper four bits  RTL testbench (decoder index), the 40 mV lock
+      20 mV group, where adaptive and fixed dead time           of code + 2, saturated, so only codes 0 to 5   code in the model (not built yet)
+      are identical.                                            share the 20 mV setting.
+===== ================================================ ======== ============================================== ==============================================

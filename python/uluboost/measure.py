@@ -1,0 +1,69 @@
+# ============================================================================
+# measure.py  command line of the bench measurements
+# ============================================================================
+
+import argparse
+import os
+import sys
+
+from . import converter, dtedge, modes
+from .rawfile import RawFileError, read
+from .waveform import MeasureError
+
+DEFAULT_FILES = {"converter": "conv.raw", "dtedge": "", "modes": "modes.raw"}
+
+
+def default_path(bench):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no path given and SIGNOFF_DIR is not set")
+    return os.path.join(folder, DEFAULT_FILES[bench]) if DEFAULT_FILES[bench] else folder
+
+
+def run(bench, path, log):
+    if bench == "dtedge":
+        if not os.path.isdir(path):
+            raise MeasureError(f"{path}: no such folder")
+        return dtedge.measure(path, log)
+
+    data = read(path)
+    try:
+        if bench == "converter":
+            return converter.measure(data, log)
+        return modes.measure(data, log)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def format_value(value):
+    if isinstance(value, int):
+        return str(value)
+    return f"{value:.6g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m uluboost.measure")
+    parser.add_argument("bench", choices=sorted(DEFAULT_FILES))
+    parser.add_argument("path", nargs="?",
+                        help="raw file (dtedge: folder), default in $SIGNOFF_DIR")
+    arguments = parser.parse_args(argv)
+
+    log = []
+    try:
+        path = arguments.path or default_path(arguments.bench)
+        figures = run(arguments.bench, path, log)
+    except (MeasureError, RawFileError) as error:
+        log.append(f"error: {error}")
+        figures = None
+
+    for line in log:
+        print(f"measure {arguments.bench}: {line}", file=sys.stderr)
+    if figures is None:
+        return 1
+    for name, value in figures:
+        print(f"{name} = {format_value(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
