@@ -107,10 +107,10 @@ C {lab_pin.sym} 1820 210 0 1 {name=l37 lab=ax}
 C {lab_pin.sym} 1820 240 0 1 {name=l38 lab=VDD}
 T {about 40 nA} 1870 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MNX1
-W=1
+W=2
 L=2
-nf=1
-mult=2
+nf=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -120,12 +120,12 @@ C {lab_pin.sym} 20 450 0 1 {name=l39 lab=nx}
 C {lab_pin.sym} -20 480 0 0 {name=l40 lab=nx}
 C {lab_pin.sym} 20 510 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 20 480 0 1 {name=l42 lab=VSS}
-T {unit copies, corners shift W/nf} 70 520 0 0 0.2 0.2 {}
+T {2:1 down to the unit domain} 70 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 480 0 0 {name=MNX2
 W=1
 L=2
 nf=1
-mult=4
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -150,10 +150,10 @@ C {lab_pin.sym} 700 480 0 0 {name=l48 lab=enb}
 C {lab_pin.sym} 740 450 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 740 480 0 1 {name=l50 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 480 0 0 {name=MPU
-W=0.42
+W=1.68
 L=1
-nf=1
-mult=16
+nf=4
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -208,10 +208,10 @@ C {lab_pin.sym} -20 720 0 0 {name=l64 lab=selb1}
 C {lab_pin.sym} 20 690 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 20 720 0 1 {name=l66 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 360 720 0 0 {name=MPD1
-W=0.42
+W=0.84
 L=1
-nf=1
-mult=2
+nf=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -237,10 +237,10 @@ C {lab_pin.sym} 700 720 0 0 {name=l72 lab=selb2}
 C {lab_pin.sym} 740 690 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 740 720 0 1 {name=l74 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 720 0 0 {name=MPD2
-W=0.42
+W=1.68
 L=1
-nf=1
-mult=4
+nf=4
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -266,10 +266,10 @@ C {lab_pin.sym} 1420 720 0 0 {name=l80 lab=selb3}
 C {lab_pin.sym} 1460 690 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 1460 720 0 1 {name=l82 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 720 0 0 {name=MPD3
-W=0.42
+W=3.36
 L=1
-nf=1
-mult=8
+nf=8
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -295,10 +295,10 @@ C {lab_pin.sym} -20 960 0 0 {name=l88 lab=selb4}
 C {lab_pin.sym} 20 930 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 20 960 0 1 {name=l90 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 360 960 0 0 {name=MPD4
-W=0.42
+W=6.72
 L=1
-nf=1
-mult=16
+nf=16
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -324,10 +324,10 @@ C {lab_pin.sym} 700 960 0 0 {name=l96 lab=selb5}
 C {lab_pin.sym} 740 930 0 1 {name=l97 lab=VDD}
 C {lab_pin.sym} 740 960 0 1 {name=l98 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 960 0 0 {name=MPD5
-W=0.42
+W=13.44
 L=1
-nf=1
-mult=32
+nf=32
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -354,7 +354,7 @@ C {lab_pin.sym} 1460 930 0 1 {name=l105 lab=VDD}
 C {lab_pin.sym} 1460 960 0 1 {name=l106 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 960 0 0 {name=MPP
 W=0.42
-L=4
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -366,7 +366,7 @@ C {lab_pin.sym} 1820 990 0 1 {name=l107 lab=th}
 C {lab_pin.sym} 1780 960 0 0 {name=l108 lab=bp2}
 C {lab_pin.sym} 1820 930 0 1 {name=l109 lab=ap}
 C {lab_pin.sym} 1820 960 0 1 {name=l110 lab=VDD}
-T {pedestal, about 2.6 units, sets the code-0 time} 1870 1000 0 0 0.2 0.2 {}
+T {pedestal, about half a unit} 1870 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1200 0 0 {name=R1
 L=475
 model=res_high_po_0p35
@@ -384,184 +384,11 @@ mult=1}
 C {lab_pin.sym} 360 1170 0 1 {name=l114 lab=rt}
 C {lab_pin.sym} 360 1230 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 340 1200 0 0 {name=l116 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1200 0 0 {name=C3 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1200 0 0 {name=C3 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 1170 0 1 {name=l117 lab=th}
 C {lab_pin.sym} 720 1230 0 1 {name=l118 lab=VSS}
 T {holds th against pair kickback} 790 1240 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 1080 1200 0 0 {name=x14 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1020 1180 0 0 {name=l119 lab=pon}
-C {lab_pin.sym} 1020 1220 0 0 {name=l120 lab=en}
-C {lab_pin.sym} 1140 1200 0 1 {name=l121 lab=ponenb}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 1200 0 0 {name=MPGS
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1460 1230 0 1 {name=l122 lab=ag}
-C {lab_pin.sym} 1420 1200 0 0 {name=l123 lab=enb}
-C {lab_pin.sym} 1460 1170 0 1 {name=l124 lab=VDD}
-C {lab_pin.sym} 1460 1200 0 1 {name=l125 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=MPG
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1820 1230 0 1 {name=l126 lab=gy}
-C {lab_pin.sym} 1780 1200 0 0 {name=l127 lab=ib}
-C {lab_pin.sym} 1820 1170 0 1 {name=l128 lab=ag}
-C {lab_pin.sym} 1820 1200 0 1 {name=l129 lab=VDD}
-T {about 40 nA} 1870 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=MNG1
-W=1
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 20 1410 0 1 {name=l130 lab=gy}
-C {lab_pin.sym} -20 1440 0 0 {name=l131 lab=gx}
-C {lab_pin.sym} 20 1470 0 1 {name=l132 lab=VSS}
-C {lab_pin.sym} 20 1440 0 1 {name=l133 lab=VSS}
-T {Vgs across R6 sets the ramp current} 70 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1440 0 0 {name=MNG2
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 380 1410 0 1 {name=l134 lab=gz}
-C {lab_pin.sym} 340 1440 0 0 {name=l135 lab=gy}
-C {lab_pin.sym} 380 1470 0 1 {name=l136 lab=gx}
-C {lab_pin.sym} 380 1440 0 1 {name=l137 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1440 0 0 {name=MNGO
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 740 1410 0 1 {name=l138 lab=gy}
-C {lab_pin.sym} 700 1440 0 0 {name=l139 lab=enb}
-C {lab_pin.sym} 740 1470 0 1 {name=l140 lab=VSS}
-C {lab_pin.sym} 740 1440 0 1 {name=l141 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1080 1440 0 0 {name=R6
-L=900
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1080 1410 0 1 {name=l142 lab=gx}
-C {lab_pin.sym} 1080 1470 0 1 {name=l143 lab=rg}
-C {lab_pin.sym} 1060 1440 0 0 {name=l144 lab=VSS}
-T {about 1.8 Mohm} 1150 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1440 1440 0 0 {name=R7
-L=900
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1440 1410 0 1 {name=l145 lab=rg}
-C {lab_pin.sym} 1440 1470 0 1 {name=l146 lab=VSS}
-C {lab_pin.sym} 1420 1440 0 0 {name=l147 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1440 0 0 {name=C9 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 1410 0 1 {name=l148 lab=gy}
-C {lab_pin.sym} 1800 1470 0 1 {name=l149 lab=VSS}
-T {loop compensation} 1870 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1680 0 0 {name=MPZS
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 20 1710 0 1 {name=l150 lab=az}
-C {lab_pin.sym} -20 1680 0 0 {name=l151 lab=enb}
-C {lab_pin.sym} 20 1650 0 1 {name=l152 lab=VDD}
-C {lab_pin.sym} 20 1680 0 1 {name=l153 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1680 0 0 {name=MPZ
-W=0.42
-L=1
-nf=1
-mult=4
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 380 1710 0 1 {name=l154 lab=gz}
-C {lab_pin.sym} 340 1680 0 0 {name=l155 lab=gz}
-C {lab_pin.sym} 380 1650 0 1 {name=l156 lab=az}
-C {lab_pin.sym} 380 1680 0 1 {name=l157 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1680 0 0 {name=MPRS
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 740 1710 0 1 {name=l158 lab=ar}
-C {lab_pin.sym} 700 1680 0 0 {name=l159 lab=enb}
-C {lab_pin.sym} 740 1650 0 1 {name=l160 lab=VDD}
-C {lab_pin.sym} 740 1680 0 1 {name=l161 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 1680 0 0 {name=MPR
-W=0.42
-L=1
-nf=1
-mult=4
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1100 1710 0 1 {name=l162 lab=ramp}
-C {lab_pin.sym} 1060 1680 0 0 {name=l163 lab=gz}
-C {lab_pin.sym} 1100 1650 0 1 {name=l164 lab=ar}
-C {lab_pin.sym} 1100 1680 0 1 {name=l165 lab=VDD}
-T {ramp source, 1:1 with gz} 1150 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1680 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1440 1650 0 1 {name=l166 lab=ramp}
-C {lab_pin.sym} 1440 1710 0 1 {name=l167 lab=VSS}
-T {ramp C, about 60 fF with parasitics} 1510 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1680 0 0 {name=MNRS
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1820 1650 0 1 {name=l168 lab=ramp}
-C {lab_pin.sym} 1780 1680 0 0 {name=l169 lab=ponb}
-C {lab_pin.sym} 1820 1710 0 1 {name=l170 lab=VSS}
-C {lab_pin.sym} 1820 1680 0 1 {name=l171 lab=VSS}
-T {ramp held at 0} 1870 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1920 0 0 {name=MPTS
+C {sky130_fd_pr/pfet_01v8.sym} 1080 1200 0 0 {name=MPRS
 W=2
 L=0.15
 nf=1
@@ -571,11 +398,59 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 1950 0 1 {name=l172 lab=at}
-C {lab_pin.sym} -20 1920 0 0 {name=l173 lab=enb}
-C {lab_pin.sym} 20 1890 0 1 {name=l174 lab=VDD}
-C {lab_pin.sym} 20 1920 0 1 {name=l175 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1920 0 0 {name=MPT
+C {lab_pin.sym} 1100 1230 0 1 {name=l119 lab=ar}
+C {lab_pin.sym} 1060 1200 0 0 {name=l120 lab=enb}
+C {lab_pin.sym} 1100 1170 0 1 {name=l121 lab=VDD}
+C {lab_pin.sym} 1100 1200 0 1 {name=l122 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1200 0 0 {name=MPR
+W=11.76
+L=1
+nf=28
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1460 1230 0 1 {name=l123 lab=ramp}
+C {lab_pin.sym} 1420 1200 0 0 {name=l124 lab=bp2}
+C {lab_pin.sym} 1460 1170 0 1 {name=l125 lab=ar}
+C {lab_pin.sym} 1460 1200 0 1 {name=l126 lab=VDD}
+T {ramp source, 28 units} 1510 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1200 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1170 0 1 {name=l127 lab=ramp}
+C {lab_pin.sym} 1800 1230 0 1 {name=l128 lab=VSS}
+T {ramp C, about 55 fF with parasitics} 1870 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=MNRS
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 1410 0 1 {name=l129 lab=ramp}
+C {lab_pin.sym} -20 1440 0 0 {name=l130 lab=ponb}
+C {lab_pin.sym} 20 1470 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 20 1440 0 1 {name=l132 lab=VSS}
+T {ramp held at 0} 70 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1440 0 0 {name=MPTS
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 380 1470 0 1 {name=l133 lab=at}
+C {lab_pin.sym} 340 1440 0 0 {name=l134 lab=enb}
+C {lab_pin.sym} 380 1410 0 1 {name=l135 lab=VDD}
+C {lab_pin.sym} 380 1440 0 1 {name=l136 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1440 0 0 {name=MPT
 W=1.5
 L=1
 nf=1
@@ -585,58 +460,17 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 380 1950 0 1 {name=l176 lab=tail}
-C {lab_pin.sym} 340 1920 0 0 {name=l177 lab=ib}
-C {lab_pin.sym} 380 1890 0 1 {name=l178 lab=at}
-C {lab_pin.sym} 380 1920 0 1 {name=l179 lab=VDD}
-T {standby tail, 150 nA} 430 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1920 0 0 {name=MNX3
-W=2
-L=2
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 740 1890 0 1 {name=l180 lab=bb}
-C {lab_pin.sym} 700 1920 0 0 {name=l181 lab=nx}
-C {lab_pin.sym} 740 1950 0 1 {name=l182 lab=VSS}
-C {lab_pin.sym} 740 1920 0 1 {name=l183 lab=VSS}
-T {feeds the boost diode} 790 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 1920 0 0 {name=MPBD
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1100 1950 0 1 {name=l184 lab=bb}
-C {lab_pin.sym} 1060 1920 0 0 {name=l185 lab=bb}
-C {lab_pin.sym} 1100 1890 0 1 {name=l186 lab=VDD}
-C {lab_pin.sym} 1100 1920 0 1 {name=l187 lab=VDD}
-T {boost diode of its own, a shared gate was kicked} 1150 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 1920 0 0 {name=MPTX
-W=10.08
-L=0.5
-nf=12
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1460 1950 0 1 {name=l188 lab=atb}
-C {lab_pin.sym} 1420 1920 0 0 {name=l189 lab=bb}
-C {lab_pin.sym} 1460 1890 0 1 {name=l190 lab=VDD}
-C {lab_pin.sym} 1460 1920 0 1 {name=l191 lab=VDD}
-T {boost tail, switched at the drain to keep bb quiet} 1510 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1920 0 0 {name=MPTB
-W=2
+C {lab_pin.sym} 740 1470 0 1 {name=l137 lab=tail}
+C {lab_pin.sym} 700 1440 0 0 {name=l138 lab=ib}
+C {lab_pin.sym} 740 1410 0 1 {name=l139 lab=at}
+C {lab_pin.sym} 740 1440 0 1 {name=l140 lab=VDD}
+T {standby tail, 150 nA} 790 1480 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_1.sym} 1080 1440 0 0 {name=x14 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1020 1420 0 0 {name=l141 lab=pon}
+C {lab_pin.sym} 1020 1460 0 0 {name=l142 lab=en}
+C {lab_pin.sym} 1140 1440 0 1 {name=l143 lab=ponenb}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1440 0 0 {name=MPTB
+W=1
 L=0.15
 nf=1
 mult=1
@@ -645,13 +479,22 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1820 1950 0 1 {name=l192 lab=tail}
-C {lab_pin.sym} 1780 1920 0 0 {name=l193 lab=ponenb}
-C {lab_pin.sym} 1820 1890 0 1 {name=l194 lab=atb}
-C {lab_pin.sym} 1820 1920 0 1 {name=l195 lab=VDD}
-T {tail boost switch} 1870 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2160 0 0 {name=MPA
-W=4
+C {lab_pin.sym} 1460 1470 0 1 {name=l144 lab=atb}
+C {lab_pin.sym} 1420 1440 0 0 {name=l145 lab=ponenb}
+C {lab_pin.sym} 1460 1410 0 1 {name=l146 lab=VDD}
+C {lab_pin.sym} 1460 1440 0 1 {name=l147 lab=VDD}
+T {tail boost switch} 1510 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 1440 0 0 {name=R5
+L=200
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1800 1410 0 1 {name=l148 lab=atb}
+C {lab_pin.sym} 1800 1470 0 1 {name=l149 lab=tail}
+C {lab_pin.sym} 1780 1440 0 0 {name=l150 lab=VSS}
+T {boost R, about 4 uA while pon; a mirror here kicked ib} 1870 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1680 0 0 {name=MPA
+W=2
 L=0.3
 nf=1
 mult=1
@@ -660,13 +503,13 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 2190 0 1 {name=l196 lab=da}
-C {lab_pin.sym} -20 2160 0 0 {name=l197 lab=ramp}
-C {lab_pin.sym} 20 2130 0 1 {name=l198 lab=tail}
-C {lab_pin.sym} 20 2160 0 1 {name=l199 lab=tail}
-T {PMOS pair, the ramp starts at 0 V} 70 2200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 2160 0 0 {name=MPBB
-W=4
+C {lab_pin.sym} 20 1710 0 1 {name=l151 lab=da}
+C {lab_pin.sym} -20 1680 0 0 {name=l152 lab=ramp}
+C {lab_pin.sym} 20 1650 0 1 {name=l153 lab=tail}
+C {lab_pin.sym} 20 1680 0 1 {name=l154 lab=tail}
+T {PMOS pair, the ramp starts at 0 V} 70 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1680 0 0 {name=MPBB
+W=2
 L=0.3
 nf=1
 mult=1
@@ -675,11 +518,11 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 380 2190 0 1 {name=l200 lab=o1}
-C {lab_pin.sym} 340 2160 0 0 {name=l201 lab=th}
-C {lab_pin.sym} 380 2130 0 1 {name=l202 lab=tail}
-C {lab_pin.sym} 380 2160 0 1 {name=l203 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 720 2160 0 0 {name=MNA
+C {lab_pin.sym} 380 1710 0 1 {name=l155 lab=o1}
+C {lab_pin.sym} 340 1680 0 0 {name=l156 lab=th}
+C {lab_pin.sym} 380 1650 0 1 {name=l157 lab=tail}
+C {lab_pin.sym} 380 1680 0 1 {name=l158 lab=tail}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1680 0 0 {name=MNA
 W=1
 L=0.5
 nf=1
@@ -689,11 +532,11 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 740 2130 0 1 {name=l204 lab=da}
-C {lab_pin.sym} 700 2160 0 0 {name=l205 lab=da}
-C {lab_pin.sym} 740 2190 0 1 {name=l206 lab=VSS}
-C {lab_pin.sym} 740 2160 0 1 {name=l207 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 2160 0 0 {name=MNB
+C {lab_pin.sym} 740 1650 0 1 {name=l159 lab=da}
+C {lab_pin.sym} 700 1680 0 0 {name=l160 lab=da}
+C {lab_pin.sym} 740 1710 0 1 {name=l161 lab=VSS}
+C {lab_pin.sym} 740 1680 0 1 {name=l162 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1680 0 0 {name=MNB
 W=1
 L=0.5
 nf=1
@@ -703,11 +546,11 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1100 2130 0 1 {name=l208 lab=o1}
-C {lab_pin.sym} 1060 2160 0 0 {name=l209 lab=da}
-C {lab_pin.sym} 1100 2190 0 1 {name=l210 lab=VSS}
-C {lab_pin.sym} 1100 2160 0 1 {name=l211 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 2160 0 0 {name=MNOR
+C {lab_pin.sym} 1100 1650 0 1 {name=l163 lab=o1}
+C {lab_pin.sym} 1060 1680 0 0 {name=l164 lab=da}
+C {lab_pin.sym} 1100 1710 0 1 {name=l165 lab=VSS}
+C {lab_pin.sym} 1100 1680 0 1 {name=l166 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1680 0 0 {name=MNOR
 W=0.42
 L=0.15
 nf=1
@@ -717,12 +560,12 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1460 2130 0 1 {name=l212 lab=o1}
-C {lab_pin.sym} 1420 2160 0 0 {name=l213 lab=ponb}
-C {lab_pin.sym} 1460 2190 0 1 {name=l214 lab=VSS}
-C {lab_pin.sym} 1460 2160 0 1 {name=l215 lab=VSS}
-T {same start for every code} 1510 2200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2160 0 0 {name=MN2
+C {lab_pin.sym} 1460 1650 0 1 {name=l167 lab=o1}
+C {lab_pin.sym} 1420 1680 0 0 {name=l168 lab=ponb}
+C {lab_pin.sym} 1460 1710 0 1 {name=l169 lab=VSS}
+C {lab_pin.sym} 1460 1680 0 1 {name=l170 lab=VSS}
+T {same start for every code} 1510 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1680 0 0 {name=MN2
 W=0.5
 L=0.3
 nf=1
@@ -732,12 +575,12 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1820 2130 0 1 {name=l216 lab=o2}
-C {lab_pin.sym} 1780 2160 0 0 {name=l217 lab=o1}
-C {lab_pin.sym} 1820 2190 0 1 {name=l218 lab=VSS}
-C {lab_pin.sym} 1820 2160 0 1 {name=l219 lab=VSS}
-T {second stage, small gate} 1870 2200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MPLS
+C {lab_pin.sym} 1820 1650 0 1 {name=l171 lab=o2}
+C {lab_pin.sym} 1780 1680 0 0 {name=l172 lab=o1}
+C {lab_pin.sym} 1820 1710 0 1 {name=l173 lab=VSS}
+C {lab_pin.sym} 1820 1680 0 1 {name=l174 lab=VSS}
+T {second stage, small gate} 1870 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1920 0 0 {name=MPLS
 W=0.42
 L=0.15
 nf=1
@@ -747,11 +590,11 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 2430 0 1 {name=l220 lab=al}
-C {lab_pin.sym} -20 2400 0 0 {name=l221 lab=enb}
-C {lab_pin.sym} 20 2370 0 1 {name=l222 lab=VDD}
-C {lab_pin.sym} 20 2400 0 1 {name=l223 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 360 2400 0 0 {name=MPL
+C {lab_pin.sym} 20 1950 0 1 {name=l175 lab=al}
+C {lab_pin.sym} -20 1920 0 0 {name=l176 lab=enb}
+C {lab_pin.sym} 20 1890 0 1 {name=l177 lab=VDD}
+C {lab_pin.sym} 20 1920 0 1 {name=l178 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1920 0 0 {name=MPL
 W=2
 L=1
 nf=2
@@ -761,11 +604,11 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 380 2430 0 1 {name=l224 lab=o2}
-C {lab_pin.sym} 340 2400 0 0 {name=l225 lab=ib}
-C {lab_pin.sym} 380 2370 0 1 {name=l226 lab=al}
-C {lab_pin.sym} 380 2400 0 1 {name=l227 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 720 2400 0 0 {name=MPO2
+C {lab_pin.sym} 380 1950 0 1 {name=l179 lab=o2}
+C {lab_pin.sym} 340 1920 0 0 {name=l180 lab=ib}
+C {lab_pin.sym} 380 1890 0 1 {name=l181 lab=al}
+C {lab_pin.sym} 380 1920 0 1 {name=l182 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1920 0 0 {name=MPO2
 W=0.42
 L=0.15
 nf=1
@@ -775,14 +618,14 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 740 2430 0 1 {name=l228 lab=o2}
-C {lab_pin.sym} 700 2400 0 0 {name=l229 lab=en}
-C {lab_pin.sym} 740 2370 0 1 {name=l230 lab=VDD}
-C {lab_pin.sym} 740 2400 0 1 {name=l231 lab=VDD}
-C {sky130_stdcells/inv_1.sym} 1080 2400 0 0 {name=x9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1040 2400 0 0 {name=l232 lab=o2}
-C {lab_pin.sym} 1120 2400 0 1 {name=l233 lab=trip}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 2400 0 0 {name=MPOS
+C {lab_pin.sym} 740 1950 0 1 {name=l183 lab=o2}
+C {lab_pin.sym} 700 1920 0 0 {name=l184 lab=en}
+C {lab_pin.sym} 740 1890 0 1 {name=l185 lab=VDD}
+C {lab_pin.sym} 740 1920 0 1 {name=l186 lab=VDD}
+C {sky130_stdcells/inv_1.sym} 1080 1920 0 0 {name=x9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1040 1920 0 0 {name=l187 lab=o2}
+C {lab_pin.sym} 1120 1920 0 1 {name=l188 lab=trip}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 1920 0 0 {name=MPOS
 W=0.42
 L=0.15
 nf=1
@@ -792,31 +635,31 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1460 2430 0 1 {name=l234 lab=osa}
-C {lab_pin.sym} 1420 2400 0 0 {name=l235 lab=ponb}
-C {lab_pin.sym} 1460 2370 0 1 {name=l236 lab=VDD}
-C {lab_pin.sym} 1460 2400 0 1 {name=l237 lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 2400 0 0 {name=R3
-L=800
+C {lab_pin.sym} 1460 1950 0 1 {name=l189 lab=osa}
+C {lab_pin.sym} 1420 1920 0 0 {name=l190 lab=ponb}
+C {lab_pin.sym} 1460 1890 0 1 {name=l191 lab=VDD}
+C {lab_pin.sym} 1460 1920 0 1 {name=l192 lab=VDD}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 1920 0 0 {name=R3
+L=860
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1800 2370 0 1 {name=l238 lab=osa}
-C {lab_pin.sym} 1800 2430 0 1 {name=l239 lab=ro}
-C {lab_pin.sym} 1780 2400 0 0 {name=l240 lab=VSS}
-T {one-shot RC, about 230 ns} 1870 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 2640 0 0 {name=R4
-L=800
+C {lab_pin.sym} 1800 1890 0 1 {name=l193 lab=osa}
+C {lab_pin.sym} 1800 1950 0 1 {name=l194 lab=ro}
+C {lab_pin.sym} 1780 1920 0 0 {name=l195 lab=VSS}
+T {one-shot RC, about 250 ns} 1870 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 2160 0 0 {name=R4
+L=860
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 2610 0 1 {name=l241 lab=ro}
-C {lab_pin.sym} 0 2670 0 1 {name=l242 lab=osc}
-C {lab_pin.sym} -20 2640 0 0 {name=l243 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 2640 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 360 2610 0 1 {name=l244 lab=osc}
-C {lab_pin.sym} 360 2670 0 1 {name=l245 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 720 2640 0 0 {name=MNOS
+C {lab_pin.sym} 0 2130 0 1 {name=l196 lab=ro}
+C {lab_pin.sym} 0 2190 0 1 {name=l197 lab=osc}
+C {lab_pin.sym} -20 2160 0 0 {name=l198 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 2160 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 360 2130 0 1 {name=l199 lab=osc}
+C {lab_pin.sym} 360 2190 0 1 {name=l200 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2160 0 0 {name=MNOS
 W=0.42
 L=0.15
 nf=1
@@ -826,62 +669,62 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 740 2610 0 1 {name=l246 lab=osc}
-C {lab_pin.sym} 700 2640 0 0 {name=l247 lab=ponb}
-C {lab_pin.sym} 740 2670 0 1 {name=l248 lab=VSS}
-C {lab_pin.sym} 740 2640 0 1 {name=l249 lab=VSS}
-C {sky130_stdcells/inv_1.sym} 1080 2640 0 0 {name=x10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1040 2640 0 0 {name=l250 lab=osc}
-C {lab_pin.sym} 1120 2640 0 1 {name=l251 lab=osb}
-C {sky130_stdcells/inv_1.sym} 1440 2640 0 0 {name=x11 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1400 2640 0 0 {name=l252 lab=osb}
-C {lab_pin.sym} 1480 2640 0 1 {name=l253 lab=os}
-C {sky130_stdcells/nor3_1.sym} 1800 2640 0 0 {name=x12 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1740 2600 0 0 {name=l254 lab=trip}
-C {lab_pin.sym} 1740 2640 0 0 {name=l255 lab=os}
-C {lab_pin.sym} 1740 2680 0 0 {name=l256 lab=toff}
-C {lab_pin.sym} 1860 2640 0 1 {name=l257 lab=qb}
-C {sky130_stdcells/nor2_2.sym} 0 2880 0 0 {name=x13 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -60 2860 0 0 {name=l258 lab=ponb}
-C {lab_pin.sym} -60 2900 0 0 {name=l259 lab=qb}
-C {lab_pin.sym} 60 2880 0 1 {name=l260 lab=toff}
-C {capa.sym} 360 2880 0 0 {name=C8
+C {lab_pin.sym} 740 2130 0 1 {name=l201 lab=osc}
+C {lab_pin.sym} 700 2160 0 0 {name=l202 lab=ponb}
+C {lab_pin.sym} 740 2190 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} 740 2160 0 1 {name=l204 lab=VSS}
+C {sky130_stdcells/inv_1.sym} 1080 2160 0 0 {name=x10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1040 2160 0 0 {name=l205 lab=osc}
+C {lab_pin.sym} 1120 2160 0 1 {name=l206 lab=osb}
+C {sky130_stdcells/inv_1.sym} 1440 2160 0 0 {name=x11 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1400 2160 0 0 {name=l207 lab=osb}
+C {lab_pin.sym} 1480 2160 0 1 {name=l208 lab=os}
+C {sky130_stdcells/nor3_1.sym} 1800 2160 0 0 {name=x12 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1740 2120 0 0 {name=l209 lab=trip}
+C {lab_pin.sym} 1740 2160 0 0 {name=l210 lab=os}
+C {lab_pin.sym} 1740 2200 0 0 {name=l211 lab=toff}
+C {lab_pin.sym} 1860 2160 0 1 {name=l212 lab=qb}
+C {sky130_stdcells/nor2_2.sym} 0 2400 0 0 {name=x13 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -60 2380 0 0 {name=l213 lab=ponb}
+C {lab_pin.sym} -60 2420 0 0 {name=l214 lab=qb}
+C {lab_pin.sym} 60 2400 0 1 {name=l215 lab=toff}
+C {capa.sym} 360 2400 0 0 {name=C8
 m=1
 value=3f
 footprint=1206
 device="wire estimate"}
-C {lab_pin.sym} 360 2850 0 1 {name=l261 lab=th}
-C {lab_pin.sym} 360 2910 0 1 {name=l262 lab=VSS}
-T {est. wire on th} 430 2920 0 0 0.2 0.2 {}
-C {capa.sym} 720 2880 0 0 {name=C4
+C {lab_pin.sym} 360 2370 0 1 {name=l216 lab=th}
+C {lab_pin.sym} 360 2430 0 1 {name=l217 lab=VSS}
+T {est. wire on th} 430 2440 0 0 0.2 0.2 {}
+C {capa.sym} 720 2400 0 0 {name=C4
 m=1
 value=2f
 footprint=1206
 device="wire estimate"}
-C {lab_pin.sym} 720 2850 0 1 {name=l263 lab=ramp}
-C {lab_pin.sym} 720 2910 0 1 {name=l264 lab=VSS}
-T {est. wire on ramp} 790 2920 0 0 0.2 0.2 {}
-C {capa.sym} 1080 2880 0 0 {name=C5
+C {lab_pin.sym} 720 2370 0 1 {name=l218 lab=ramp}
+C {lab_pin.sym} 720 2430 0 1 {name=l219 lab=VSS}
+T {est. wire on ramp} 790 2440 0 0 0.2 0.2 {}
+C {capa.sym} 1080 2400 0 0 {name=C5
 m=1
 value=5f
 footprint=1206
 device="wire estimate"}
-C {lab_pin.sym} 1080 2850 0 1 {name=l265 lab=bp2}
-C {lab_pin.sym} 1080 2910 0 1 {name=l266 lab=VSS}
-T {est. wire on bp2} 1150 2920 0 0 0.2 0.2 {}
-C {capa.sym} 1440 2880 0 0 {name=C6
+C {lab_pin.sym} 1080 2370 0 1 {name=l220 lab=bp2}
+C {lab_pin.sym} 1080 2430 0 1 {name=l221 lab=VSS}
+T {est. wire on bp2} 1150 2440 0 0 0.2 0.2 {}
+C {capa.sym} 1440 2400 0 0 {name=C6
 m=1
 value=5f
 footprint=1206
 device="wire estimate"}
-C {lab_pin.sym} 1440 2850 0 1 {name=l267 lab=ib}
-C {lab_pin.sym} 1440 2910 0 1 {name=l268 lab=VSS}
-T {est. wire on ib} 1510 2920 0 0 0.2 0.2 {}
-C {capa.sym} 1800 2880 0 0 {name=C7
+C {lab_pin.sym} 1440 2370 0 1 {name=l222 lab=ib}
+C {lab_pin.sym} 1440 2430 0 1 {name=l223 lab=VSS}
+T {est. wire on ib} 1510 2440 0 0 0.2 0.2 {}
+C {capa.sym} 1800 2400 0 0 {name=C7
 m=1
 value=1f
 footprint=1206
 device="wire estimate"}
-C {lab_pin.sym} 1800 2850 0 1 {name=l269 lab=o1}
-C {lab_pin.sym} 1800 2910 0 1 {name=l270 lab=VSS}
-T {est. wire on o1} 1870 2920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1800 2370 0 1 {name=l224 lab=o1}
+C {lab_pin.sym} 1800 2430 0 1 {name=l225 lab=VSS}
+T {est. wire on o1} 1870 2440 0 0 0.2 0.2 {}
