@@ -71,7 +71,7 @@ runs the main job, which builds every netlist and the controller and then
 signs the converter off:
 
     python3 -m pip install -e . && make test
-    make signoff
+    python3 -m pip install -e . && make signoff
 
 `make test` runs the controller's Icarus testbench and the pytest suite of
 the measurement package. CI runs .ci/run, which installs what it uses, runs
