@@ -67,28 +67,39 @@ C {lab_pin.sym} 760 1320 0 1 {name=l37 lab=clear}
 C {sky130_stdcells/inv_1.sym} 700 1540 0 0 {name=XD1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 660 1540 0 0 {name=l38 lab=cmp_valid}
 C {lab_pin.sym} 740 1540 0 1 {name=l39 lab=cvb}
-C {sky130_stdcells/nor2_1.sym} 700 1760 0 0 {name=XD2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 640 1740 0 0 {name=l40 lab=non}
-C {lab_pin.sym} 640 1780 0 0 {name=l41 lab=cvb}
-C {lab_pin.sym} 760 1760 0 1 {name=l42 lab=damp}
-T {damper on from the decision to the next NON} 850 1750 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_1.sym} 700 1980 0 0 {name=XE1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 640 1960 0 0 {name=l43 lab=runb}
-C {lab_pin.sym} 640 2000 0 0 {name=l44 lab=damp}
-C {lab_pin.sym} 760 1980 0 1 {name=l45 lab=en}
-T {timer and delay bias only inside the active window} 850 1970 0 0 0.2 0.2 {}
-C {capa.sym} 1400 0 0 0 {name=Cw1 value=5f m=1}
-C {lab_pin.sym} 1400 -30 0 0 {name=l46 lab=non_g}
-C {lab_pin.sym} 1400 30 0 0 {name=l47 lab=VSS}
-T {wire load estimate} 1550 -10 0 0 0.2 0.2 {}
-C {capa.sym} 1400 220 0 0 {name=Cw2 value=5f m=1}
-C {lab_pin.sym} 1400 190 0 0 {name=l48 lab=noff}
-C {lab_pin.sym} 1400 250 0 0 {name=l49 lab=VSS}
-T {wire load estimate} 1550 210 0 0 0.2 0.2 {}
-C {capa.sym} 1400 440 0 0 {name=Cw3 value=10f m=1}
-C {lab_pin.sym} 1400 410 0 0 {name=l50 lab=pg}
-C {lab_pin.sym} 1400 470 0 0 {name=l51 lab=VSS}
-T {wire load estimate, sense tap on the MP gate bus} 1550 430 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 700 1760 0 0 {name=XN1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 660 1760 0 0 {name=l40 lab=non}
+C {lab_pin.sym} 740 1760 0 1 {name=l41 lab=nd1}
+T {NON held about 1.4 ns past its fall, until clear has reset cmp_valid} 850 1750 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 700 1980 0 0 {name=XN2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 660 1980 0 0 {name=l42 lab=nd1}
+C {lab_pin.sym} 740 1980 0 1 {name=l43 lab=nd2}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1400 0 0 0 {name=XN3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1360 0 0 0 {name=l44 lab=nd2}
+C {lab_pin.sym} 1440 0 0 1 {name=l45 lab=nd3}
+C {sky130_stdcells/nor3_1.sym} 1400 220 0 0 {name=XD2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1340 180 0 0 {name=l46 lab=non}
+C {lab_pin.sym} 1340 220 0 0 {name=l47 lab=nd3}
+C {lab_pin.sym} 1340 260 0 0 {name=l48 lab=cvb}
+C {lab_pin.sym} 1460 220 0 1 {name=l49 lab=damp}
+T {damper on from the decision to the next NON, with no runt at the NON fall} 1550 210 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 1400 440 0 0 {name=XE1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1340 420 0 0 {name=l50 lab=runb}
+C {lab_pin.sym} 1340 460 0 0 {name=l51 lab=damp}
+C {lab_pin.sym} 1460 440 0 1 {name=l52 lab=en}
+T {timer and delay bias only inside the active window} 1550 430 0 0 0.2 0.2 {}
+C {capa.sym} 1400 660 0 0 {name=Cw1 value=5f m=1}
+C {lab_pin.sym} 1400 630 0 0 {name=l53 lab=non_g}
+C {lab_pin.sym} 1400 690 0 0 {name=l54 lab=VSS}
+T {wire load estimate} 1550 650 0 0 0.2 0.2 {}
+C {capa.sym} 1400 880 0 0 {name=Cw2 value=5f m=1}
+C {lab_pin.sym} 1400 850 0 0 {name=l55 lab=noff}
+C {lab_pin.sym} 1400 910 0 0 {name=l56 lab=VSS}
+T {wire load estimate} 1550 870 0 0 0.2 0.2 {}
+C {capa.sym} 1400 1100 0 0 {name=Cw3 value=10f m=1}
+C {lab_pin.sym} 1400 1070 0 0 {name=l57 lab=pg}
+C {lab_pin.sym} 1400 1130 0 0 {name=l58 lab=VSS}
+T {wire load estimate, sense tap on the MP gate bus} 1550 1090 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=non}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=run}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=pg}

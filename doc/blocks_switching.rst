@@ -69,7 +69,8 @@ at tt (block scratch run).
 ulb_seq gates NON with run, senses the MP gate for the interlock, and makes
 the strobe (about 1.7 ns after MP opens, 1.6 ns wide, from chains of kit
 delay cells), the clear pulse at the NON falling edge, the damper enable
-(from cmp_valid to the next NON) and the active window for the timer and
+(from cmp_valid to the next NON, held off for about 1.4 ns after NON falls
+so that the stale cmp_valid of the last cycle cannot pulse it) and the active window for the timer and
 the delay bias (run high and the damper off).
 
 ulb_damp connects LX to VIN through an nfet_g5v0d10v5 of about 1 kohm,
