@@ -70,10 +70,12 @@ began at the previous edge. It is consumed only if ``run`` was high at that
 previous edge, so the first edge after entry into SEARCH consumes nothing.
 
 ``run`` follows the state at the falling edge of ``clk``, so NON is never cut
-into a runt. ``bias_en`` rises directly with ``en``. It falls only at a
-falling edge, exactly one cycle after ``run`` has fallen. An ``en`` pulse
-shorter than half a cycle that spans no falling edge is the one exception, as
-``bias_en`` then simply follows ``en``.
+into a runt. ``bias_en`` rises directly with ``en`` and is high whenever
+``run`` is high. It falls only at a falling edge, exactly one cycle after
+``run`` has fallen. An ``en`` pulse shorter than half a cycle that spans no
+falling edge is the one exception, as ``bias_en`` then simply follows
+``en``. ``run`` is part of the OR because a short ``en`` pulse caught by the
+first synchroniser stage can start a search after ``en`` has fallen again.
 
 The latencies from a rising ``en`` (with ``ready`` already high) are given
 below, counted in rising edges of ``clk``.
@@ -124,7 +126,10 @@ synchroniser and hold flop low. No output is unknown after reset, and
 model with Icarus Verilog. It has one input vector and one output vector, and
 drives the complement of every output because each output reaches the analog
 netlist through a kit inverter (``sky130_fd_sc_hd__inv_2``). The first bridge
-bit maps to the most significant bit of each vector.
+bit maps to the most significant bit of each vector. Every input passes an
+inertial 1 ns delay in the wrapper, because ngspice can reject a time step
+after an edge has reached Icarus, which cannot step back, and the edge would
+otherwise arrive twice.
 
 The bit order of the two vectors is given below.
 
