@@ -100,28 +100,26 @@ def _parse_count(fields, key, path):
 # Data sections
 # ----------------------------------------------------------------------------
 
+def _check_size(have, row, points, unit, count, path):
+    if have < row * points:
+        raise RawFileError(f"{path}: truncated, {have} {unit} "
+                           f"for {points} points of {count} variables")
+    if have % row:
+        raise RawFileError(f"{path}: data is not a whole number of rows")
+    if have > row * points:
+        raise RawFileError(f"{path}: data continues past {points} points")
+
+
 def _binary_rows(data, count, points, path):
     row = 8 * count
-    if len(data) < row * points:
-        raise RawFileError(f"{path}: truncated, {len(data)} data bytes "
-                           f"for {points} points of {count} variables")
-    if len(data) % row:
-        raise RawFileError(f"{path}: data is not a whole number of rows")
-    if len(data) > row * points:
-        raise RawFileError(f"{path}: data continues past {points} points")
+    _check_size(len(data), row, points, "data bytes", count, path)
     return np.frombuffer(data, dtype="<f8").reshape(points, count)
 
 
 def _ascii_rows(data, count, points, path):
     words = data.decode("latin-1").split()
     width = count + 1
-    if len(words) < width * points:
-        raise RawFileError(f"{path}: truncated, {len(words)} words "
-                           f"for {points} points of {count} variables")
-    if len(words) % width:
-        raise RawFileError(f"{path}: data is not a whole number of rows")
-    if len(words) > width * points:
-        raise RawFileError(f"{path}: data continues past {points} points")
+    _check_size(len(words), width, points, "words", count, path)
 
     table = np.array(words, dtype=object).reshape(points, width)
     indices = table[:, 0]

@@ -252,6 +252,13 @@ module tb_ulb_ctrl;
     end while (!taken && edges < 20);
   endtask
 
+  task automatic en_pulse(input real at, input real width);
+    after_rise(at);
+    en = 1'b1;
+    #(width * PERIOD);
+    en = 1'b0;
+  endtask
+
   task automatic go_idle();
     after_rise(0.3);
     en    = 1'b0;
@@ -433,27 +440,18 @@ module tb_ulb_ctrl;
     // Short en pulses with ready low
     held  = code;
     rises = run_rises;
-    after_rise(0.3);
-    en = 1'b1;
-    #(0.9 * PERIOD);
-    en = 1'b0;
+    en_pulse(0.3, 0.9);
     cycles(6);
     check(run_rises == rises && lock === 1'b0 && int'(code) == held,
           "en pulse caught by one edge starts nothing");
-    after_rise(0.1);
-    en = 1'b1;
-    #(0.1 * PERIOD);
-    en = 1'b0;
+    en_pulse(0.1, 0.1);
     cycles(4);
     check(run_rises == rises && int'(code) == held, "en pulse between edges starts nothing");
 
     // A short en pulse with ready high still runs one cycle, with the bias on
     ready = 1'b1;
     rises = run_rises;
-    after_rise(0.3);
-    en = 1'b1;
-    #(0.9 * PERIOD);
-    en = 1'b0;
+    en_pulse(0.3, 0.9);
     cycles(6);
     check(run_rises == rises + 1, "en pulse caught by one edge with ready high runs once");
     ready = 1'b0;
