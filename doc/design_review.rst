@@ -25,7 +25,9 @@ R1b   The 20 mV code dithers across a decoder group    high     Codes 0 to 5 sha
 R2    At 20 mV the locked code stays in one group at   medium   The delay legs run from a current that is      dead_time_20 at ss_cold and ff_hot
       every corner, so the decoder cannot follow the            nearly flat in temperature (ulb_bias ibd, -3.5
       corner.                                                   % from 0 to 70 C) and the delay is C V / I
-                                                                with the trip point a fraction of VDD.
+                                                                with the trip point a fraction of VDD (ibd
+                                                                figure from a tt scratch sweep, bias and
+                                                                timer document section 1.3).
 R2b   A timer step that follows 1/ib is 3.0 ns at      high     The DAC current into a poly resistor sets the  izcs_20 and izcs_150 (every corner), timer
       ss_cold and 1.2 ns at ff_hot.                             threshold and the same bias charges a MIM      rows of the tmr bench
                                                                 ramp.

@@ -9,4 +9,4 @@ device's gate-drain capacitance far enough to trip the set gate.
 
 Fix: both set gates of the output latches are qualified by the strobe, and
 the op and on nodes carry equal loads, which also removed a 50 mV offset
-seen in the first block run.
+seen in the first comparator scratch run (tt, schematic, 2026-12-22).

@@ -13,4 +13,5 @@ Fix: every bench integrates with Gear (``method=gear`` in the sign-off
 configuration), and the converter and dead-time benches include
 benches/stepgrid.inc, a PWL source whose corners force a time point every
 0.5 ns from 1.0 us to 1.16 us after each clock edge. A 0.5 ns grid matched
-a 0.2 ns grid within 0.2 ns on the MP edges of one dead-time run.
+a 0.2 ns grid within 0.2 ns on the MP edges of one dead-time run (150 mV,
+tt, schematic, 2026-12-22).

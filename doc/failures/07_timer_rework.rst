@@ -2,7 +2,8 @@
 Reworked timer silent after one cycle
 =========================================
 
-A rework of ulb_tmr met its block targets in benches/tmr.sp, where every
+A rework of ulb_tmr met its block targets in benches/tmr.sp (schematic,
+three corners, 2026-12-22), where every
 code starts from a fresh transient: an average step of 2.04 to 2.07 ns at
 all three corners and a code-0 on-time of 4.8 ns at tt (6.2 ns at ss_cold).
 In the converter at 150 mV and tt the first switching cycle ended at

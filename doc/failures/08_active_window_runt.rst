@@ -4,7 +4,7 @@ Runt on the active window at NON fall
 
 From the second cycle on, the damper enable pulsed high for 0.39 ns and the
 active window of the timer and the delay bias dropped for 0.6 ns at every
-NON falling edge (glitch scratch run at tt, 100 mV, schematic). cmp_valid
+NON falling edge (glitch scratch run at tt, 100 mV, schematic, 2026-12-22). cmp_valid
 was still high from the previous decision when NON fell, and it is cleared
 only by the clear pulse a few gates later, so the damper term
 cmp_valid and not NON was briefly true.
