@@ -8,9 +8,9 @@ RTL     := rtl/ulb_pkg.sv rtl/ulb_ctrl.sv rtl/ulb_ctrl_cosim.sv
 XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc
 PYTHON  ?= python3
 
-.PHONY: all netlist ctrl rtl-test test signoff clean
+.PHONY: all netlist ctrl rtl-test test signoff reference crossings clean
 
-all: netlist ctrl benches/stepgrid.inc
+all: netlist ctrl
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -33,9 +33,6 @@ build/ctrl/ulb_ctrl.vvp: $(RTL)
 	@mkdir -p build/ctrl
 	iverilog -g2012 -o $@ -s ulb_ctrl_cosim $(RTL)
 
-benches/stepgrid.inc: tools/stepgrid.py
-	$(PYTHON) tools/stepgrid.py $@
-
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
@@ -52,6 +49,28 @@ test: rtl-test
 
 signoff: all
 	signoff run signoff/uluboost.toml
+
+# ----------------------------------------------------------------------------
+# Runs outside CI, recorded in doc/
+# ----------------------------------------------------------------------------
+
+SHORT := bias tmr dtedge idis
+
+build/reference/refgrid.inc: tools/refgrid.py
+	@mkdir -p build/reference
+	$(PYTHON) tools/refgrid.py $@
+
+reference: all build/reference/refgrid.inc
+	signoff sim tests/cases/reference.toml reference20 reference150 conv20 conv150 \
+	  --corner tt,ss_cold -j 8 --out build/reference/runs
+
+crossings: all
+	signoff sim signoff/uluboost.toml $(SHORT) --corner ss_cold \
+	  --at vdd=1.6,2.0 --at temp=0,70 -j 8 --out build/crossings/slow
+	signoff sim signoff/uluboost.toml $(SHORT) --corner ff_hot \
+	  --at vdd=1.6 --at temp=0,70 -j 8 --out build/crossings/fast
+	signoff sim tests/cases/crossings.toml $(SHORT) --corner ss_lowrc,ff_highrc \
+	  -j 8 --out build/crossings/rc
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 * ============================================================================
-* converter.ctl  transient and saved vectors of the converter benches
+* converter.ctl  saved vectors and raw file of the converter benches
 * ============================================================================
 
 .save v(lx) v(stor) v(vin) v(vdd) v(clk) v(en) v(lock) v(non)
@@ -8,9 +8,6 @@
 + i(vil) i(viout) i(vivdd)
 + @m.xdut.xpsw.xmp.msky130_fd_pr__pfet_01v8_hvt[id]
 + @m.xdut.xnsw.xmn.msky130_fd_pr__nfet_01v8[id]
-
-* the maximum step keeps the 19 us idle part cheap, the sources' breakpoints place the edges
-.tran 1n {ten+16*tclk} 0 10n
 
 .control
 run

@@ -4,7 +4,6 @@
 
 .include $ROOT/spice/ulb_ctrl.spice
 .include $ROOT/spice/uluboost.spice
-.include $ROOT/benches/stepgrid.inc
 
 * inductor, 10 uH and 0.3 ohm (Q of 10 at 50 kHz), ammeter in series
 vil     vin   lin  0

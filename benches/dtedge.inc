@@ -1,11 +1,16 @@
 * ============================================================================
-* dtedge.inc  delay-element bench, one MN turn-off with the bias warm
+* dtedge.inc  one MN turn-off in the state of a locked cycle
 * ============================================================================
 
-.param vin=0.02 code=2 legs=0
+* The bench sets vin, code and legs. The bias has run for 20 us when NON
+* rises, and the last decision holds the damper on until then, so the
+* active window and the leg bias start at the NON rising edge as in the
+* converter. The run stops 30 ns after NON falls, once MP has gated on.
 .param tstart=21u
-
-.include $ROOT/benches/stepgrid.inc
+.param wfrom={tstart}
+.func wrun() {v(run)}
+.func wpon() {v(pon)}
+.include $ROOT/benches/stepwindow.inc
 
 * harvester, inductor and pad as in the converter benches
 vth     hv    0    {1.25*vin}
@@ -21,7 +26,7 @@ vstore  store 0    {vdd}
 rstore  store vout 0.1
 vivdd   vout  vdd  0
 
-* one 1 us nFET pulse brings the inductor to its Ipk
+* NON, bias enable, run and the last decision through kit inverters
 vnon    nons  0    pwl(0 {vdd} {tstart} {vdd} {tstart+1n} 0 {tstart+1u} 0 {tstart+1u+1n} {vdd})
 rnon    nons  noni 1k
 xinon   noni  0 0 vdd vdd non  sky130_fd_sc_hd__inv_2
@@ -31,7 +36,9 @@ xien    eni   0 0 vdd vdd bias_en sky130_fd_sc_hd__inv_2
 vrun    runs  0    pwl(0 {vdd} 1u {vdd} {1u+1n} 0)
 rrun    runs  runi 1k
 xirun   runi  0 0 vdd vdd run  sky130_fd_sc_hd__inv_2
-vnodec  cvalid 0   0
+vval    vals  0    pwl(0 {vdd} 10u {vdd} {10u+1n} 0 {tstart+1u} 0 {tstart+1u+1n} {vdd})
+rval    vals  vali 1k
+xival   vali  0 0 vdd vdd cvalid sky130_fd_sc_hd__inv_2
 
 * code and leg switches as the controller sets them
 vc5 code5 0 {vdd*(floor(code/32)-2*floor(code/64))}
@@ -48,13 +55,16 @@ vs4 sw4 0 {vdd*(legs>4)}
 vs5 sw5 0 {vdd*(legs>5)}
 vs6 sw6 0 {vdd*(legs>6)}
 
-* the converter's own blocks around the delay element
+* the converter's blocks around the delay element, the comparator and the
+* damper as loads on LX
 xbias bias_en ready ibd ibt vdd 0 ulb_bias
-xseq  non run pg cvalid non_g noff pgok strobe clear damp en vdd 0 ulb_seq
+xseq  non run pg cvalid non_g noff pgok strobe clear damp act vdd 0 ulb_seq
 xnsw  non_g pgok ng lx 0 vdd 0 ulb_nsw
-xdly  noff sw6 sw5 sw4 sw3 sw2 sw1 sw0 toff run en ibd pon pdrv vdd 0 ulb_dly
-xtmr  pon en code5 code4 code3 code2 code1 code0 ibt toff vdd 0 ulb_tmr
+xdly  noff sw6 sw5 sw4 sw3 sw2 sw1 sw0 toff run act ibd pon pdrv vdd 0 ulb_dly
+xtmr  pon act code5 code4 code3 code2 code1 code0 ibt toff vdd 0 ulb_tmr
 xpsw  pdrv pg lx vout 0 ulb_psw
+xcmp  lx vout strobe clear cmphi cmpvalid vdd 0 ulb_cmp
+xdamp damp lx vin vdd 0 ulb_damp
 
-.tran 0.1n {tstart+1.3u} 0 20n
+.tran 0.1n {tstart+1u+30n} 0 200n
 .save v(lx) v(vout) v(vdd) v(pg) v(ng)

@@ -2,5 +2,6 @@
 .param vin=0.1 ten=11.05u
 .include $ROOT/benches/harvester.inc
 .include $ROOT/benches/converter.inc
+.include $ROOT/benches/converter.tran
 .include $ROOT/benches/converter.ctl
 .end

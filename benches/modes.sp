@@ -20,7 +20,11 @@ xirst   rsti  0 0 vdd vdd rstn sky130_fd_sc_hd__inv_2
 .include $ROOT/benches/converter.inc
 
 .save v(stor) v(vdd) v(non) v(xdut.pg) v(xdut.ng) v(xdut.run)
-.tran 1n 400u 0 10n
+.param wfrom=11u
+.func wrun() {v(xdut.run)}
+.func wpon() {v(xdut.pon)}
+.include $ROOT/benches/stepwindow.inc
+.tran 1n 400u 0 200n
 
 .control
 run

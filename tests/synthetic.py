@@ -143,7 +143,7 @@ def converter_run(cycles, vout=VOUT, vin=VIN, slope=1.0 / NS, iout=0.5e-3,
         add(il, [start + 2 * NS, mn_off, gate_off, gate_off + 5 * NS],
             [0.0, peak, cycle["izcs"], 0.0])
         add(imp, [gate_on, gate_on + 1 * NS, gate_off, gate_off + 1 * NS],
-            [-leak_mp, -peak, -peak, -leak_mp])
+            [-leak_mp, peak, peak, -leak_mp])
 
         if cycle["dterr"] < 0:
             lx_top = slope * (conducts - mn_off)

@@ -7,7 +7,7 @@ import pytest
 
 from synthetic import NS, VIN, VOUT, converter_run
 from uluboost import converter
-from uluboost.converter import highest, lock_from_currents, lowest
+from uluboost.converter import highest, lock_from_flags, lowest
 from uluboost.waveform import MeasureError
 
 MA = 1e-3
@@ -51,21 +51,25 @@ def test_extremes_of_nothing_fail():
 # Lock
 # ----------------------------------------------------------------------------
 
-GOOD, BAD = 0.2e-3, 1.5e-3
-
-
-@pytest.mark.parametrize("currents, expected", [
-    ([GOOD] * 14, 1),
-    ([BAD] * 5 + [GOOD] * 9, 6),
-    ([BAD] * 3 + [GOOD] * 5 + [BAD] + [GOOD] * 5, 10),
-    ([BAD] * 3 + [GOOD] * 5 + [None] + [GOOD] * 5, 10),
-    ([-BAD] * 2 + [GOOD] * 12, 3),
-    ([0.8e-3, -0.8e-3] + [GOOD] * 12, 1),
-    ([GOOD] * 13 + [BAD], 15),
-    ([GOOD] * 13 + [None], 15),
+@pytest.mark.parametrize("flags, expected", [
+    ([1] * 14, 1),
+    ([0] * 5 + [1] * 9, 6),
+    ([0] * 11 + [1] * 3, 12),
+    ([0] * 13 + [1], 14),
+    ([0] * 14, 15),
 ])
-def test_lock_cycle(currents, expected):
-    assert lock_from_currents(currents) == expected
+def test_lock_cycle(flags, expected):
+    assert lock_from_flags(flags) == expected
+
+
+@pytest.mark.parametrize("flags", [
+    [0] * 3 + [1] * 5 + [0] + [1] * 5,
+    [0] * 3 + [1] * 10 + [0],
+    [1, 0] + [1] * 12,
+])
+def test_lock_that_falls_again_fails(flags):
+    with pytest.raises(MeasureError, match="LOCK fell"):
+        lock_from_flags(flags)
 
 
 # ----------------------------------------------------------------------------
@@ -95,7 +99,10 @@ def test_locked_run_figures():
     assert values["leak_mp_na"] == pytest.approx([2.0], rel=1e-9)
     assert values["leak_mn_na"] == pytest.approx([5.0], rel=1e-9)
     assert values["vin_mv"] == pytest.approx([VIN * 1e3], rel=1e-12)
-    assert values["pctrl_uw"] == pytest.approx([VOUT * 1.0], rel=1e-12)
+    assert values["pvdd_uw"] == pytest.approx([VOUT * 1.0], rel=1e-12)
+    assert values["pctrl_uw"] == pytest.approx(
+        [values["pvdd_uw"][0] + values["pdrv_uw"][0]], rel=1e-12)
+    assert values["idle_na"] == pytest.approx([1000.0], rel=1e-9)
     assert values["pnet_uw"] == pytest.approx([VOUT * 500.0 - VOUT * 1.0], rel=1e-12)
 
     # Input power from the breakpoints of the inductor current
@@ -113,7 +120,7 @@ def test_locked_run_figures():
         [100 * (VOUT * 499e-6) / pin], rel=1e-6)
 
     assert len([line for line in log if line.startswith("cycle ")]) == 14
-    assert "lock at cycle 4 of 14" in log
+    assert "lock at cycle 4 of 14, from the LOCK pin" in log
 
 
 def test_cycle_log_reads_code_and_lock():
@@ -140,28 +147,60 @@ def test_turn_off_current_follows_a_ramp():
         assert result.izcs == pytest.approx(50.0 * (gate_off - 10e-6), rel=1e-9)
 
 
-def test_late_miss_moves_lock_later():
+def test_late_miss_with_lock_high_is_reported():
     cycles = locked_sequence()
-    cycles[10] = cycle(0.95)
+    cycles[10] = cycle(-0.95)
     values, _ = figures(converter_run(cycles)[0])
-    assert values["lock_cycles"] == [12]
-    assert values["izcs_ma"] == pytest.approx([-0.5, 0.2], abs=1e-6)
+    assert values["lock_cycles"] == [4]
+    assert values["izcs_ma"] == pytest.approx([-0.95, 0.6], abs=1e-6)
+    assert values["izcs_ma"][0] < -0.8
 
 
-def test_missing_mn_pulse_breaks_lock():
+def test_late_miss_in_the_other_direction():
+    cycles = locked_sequence()
+    cycles[12] = cycle(0.95, dterr_ns=-0.7)
+    values, _ = figures(converter_run(cycles)[0])
+    assert values["izcs_ma"] == pytest.approx([-0.5, 0.95], abs=1e-6)
+    assert values["dterr_ns"] == pytest.approx([-0.8, 1.2], abs=1e-3)
+
+
+def test_current_is_judged_from_the_lock_pin_on():
+    cycles = locked_sequence()
+    cycles[2] = cycle(-1.2, -0.9, 24, lock=1)
+    values, _ = figures(converter_run(cycles)[0])
+    assert values["lock_cycles"] == [3]
+    assert values["izcs_ma"] == pytest.approx([-1.2, 0.6], abs=1e-6)
+    assert values["dterr_ns"] == pytest.approx([-0.9, 1.2], abs=1e-3)
+
+
+def test_lock_dropping_after_lock_fails_the_run():
+    cycles = locked_sequence()
+    cycles[9] = cycle(0.1, lock=0)
+    with pytest.raises(MeasureError, match="LOCK fell in cycle 10"):
+        figures(converter_run(cycles)[0])
+
+
+def test_missing_mn_pulse_after_lock_fails_the_run():
     cycles = locked_sequence()
     cycles[6] = dict(cycle(0.1), mn=False)
-    values, _ = figures(converter_run(cycles)[0])
-    assert values["lock_cycles"] == [8]
+    with pytest.raises(MeasureError, match="cycle 7 after lock"):
+        figures(converter_run(cycles)[0])
+
+
+def test_missing_mp_pulse_after_lock_fails_the_run():
+    cycles = locked_sequence()
+    cycles[8] = cycle(None)
+    with pytest.raises(MeasureError, match="cycle 9 after lock"):
+        figures(converter_run(cycles)[0])
 
 
 def test_run_that_never_locks():
-    cycles = locked_sequence()
-    cycles[-1] = cycle(-1.1, 0.4)
+    cycles = [dict(item, lock=0) for item in locked_sequence()]
+    cycles[-1] = cycle(-1.1, 0.4, lock=0)
     values, log = figures(converter_run(cycles)[0])
 
     assert values["lock_cycles"] == [15]
-    assert "no lock within 14 cycles" in log
+    assert "LOCK never high within 14 cycles" in log
     assert values["izcs_ma"] == pytest.approx([-1.1, 0.3], abs=1e-6)
     assert values["dterr_ns"] == pytest.approx([-0.1, 0.7], abs=1e-3)
 
@@ -181,8 +220,8 @@ def test_missing_vector_is_refused():
 def test_nan_in_a_figure_is_refused():
     data, starts = converter_run(locked_sequence())
     idle = np.flatnonzero(data["time"] > starts[8] + 12e-6)[0]
-    data["imp"][idle] = np.inf
-    with pytest.raises(MeasureError, match="leak_mp_na"):
+    data["imn"][idle] = np.inf
+    with pytest.raises(MeasureError, match="leak_mn_na"):
         figures(data)
 
 
@@ -197,12 +236,15 @@ def test_power_on_constant_waveforms():
             "il":   np.full_like(t, 10e-3),
             "vout": np.full_like(t, 1.8),
             "iout": np.full_like(t, 0.4e-3),
+            "imp":  np.full_like(t, 0.403e-3),
             "vdd":  np.full_like(t, 1.8),
             "ivdd": np.full_like(t, 2e-6)}
     result = converter.power(data, 20e-6, 80e-6)
 
     assert result["pin_uw"] == pytest.approx(1000.0)
-    assert result["pctrl_uw"] == pytest.approx(3.6)
+    assert result["pvdd_uw"] == pytest.approx(3.6)
+    assert result["pdrv_uw"] == pytest.approx(5.4)
+    assert result["pctrl_uw"] == pytest.approx(9.0)
     assert result["pnet_uw"] == pytest.approx(720.0 - 3.6)
     assert result["eff_pct"] == pytest.approx(71.64)
     assert result["vin_mv"] == pytest.approx(100.0)
@@ -213,6 +255,7 @@ def test_power_uses_only_the_window():
     vin = np.where(t < 50e-6, 0.1, 0.2)
     data = {"time": t, "vin": vin, "il": np.full_like(t, 1e-3),
             "vout": np.full_like(t, 1.8), "iout": np.zeros_like(t),
+            "imp": np.zeros_like(t),
             "vdd":  np.full_like(t, 1.8), "ivdd": np.zeros_like(t)}
     assert converter.power(data, 60e-6, 100e-6)["vin_mv"] == pytest.approx(200.0)
     assert converter.power(data, 0.0, 40e-6)["pin_uw"] == pytest.approx(100.0)
@@ -222,9 +265,17 @@ def test_power_refuses_no_input():
     t = np.linspace(0, 1e-6, 11)
     zero = np.zeros_like(t)
     data = {"time": t, "vin": zero, "il": zero, "vout": zero + 1.8,
-            "iout": zero, "vdd": zero + 1.8, "ivdd": zero}
+            "iout": zero, "imp": zero, "vdd": zero + 1.8, "ivdd": zero}
     with pytest.raises(MeasureError, match="not positive"):
         converter.power(data, 0.0, 1e-6)
+
+
+def test_overshoot_over_the_locked_cycles():
+    t = np.linspace(0, 10e-9, 11)
+    lx = np.array([0.0, 1.0, 2.3, 1.8, 1.8, 1.8, 2.6, 1.8, 0.1, 0.1, 0.1])
+    data = {"time": t, "lx": lx, "vout": np.full(11, 1.8)}
+    assert converter.overshoot(data, 0.0, 10e-9) == pytest.approx(0.8)
+    assert converter.overshoot(data, 0.0, 4.5e-9) == pytest.approx(0.5)
 
 
 def test_device_voltages():

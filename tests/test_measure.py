@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from synthetic import NS, converter_run, edge_run, sine_crossing, sine_rise
+from synthetic import converter_run
 from test_converter import locked_sequence
 from test_modes import mode_run
 from uluboost import rawfile
@@ -27,21 +27,15 @@ def figures(stdout):
     return values
 
 
+LOG = "Initial Transient Solution\nTransient timepoints = 20123\n"
+
+
 @pytest.fixture(scope="module")
 def converter_raw(tmp_path_factory):
     folder = tmp_path_factory.mktemp("conv")
     rawfile.write(folder / "conv.raw", converter_run(locked_sequence())[0])
+    (folder / "run.log").write_text(LOG)
     return folder
-
-
-def write_edges(folder, errors):
-    crossing = sine_crossing(4.0, 12 * NS, 10 * NS)
-    for name, dterr in errors.items():
-        data = edge_run(sine_rise(4.0, 12 * NS), crossing, dterr * NS)
-        rawfile.write(folder / f"dtedge_{name}.raw", data)
-
-
-EDGES = {"20_a": 1.2, "20_b": -0.4, "150_a": 0.1, "150_b": 0.6}
 
 
 # ----------------------------------------------------------------------------
@@ -61,8 +55,10 @@ def test_converter_as_module(converter_raw):
     assert values["lock_cycles"] == [4]
     assert values["izcs_ma"] == pytest.approx([-0.5, 0.6], abs=1e-5)
     assert values["dterr_ns"] == pytest.approx([-0.8, 1.2], abs=1e-3)
-    assert set(values) == {"lock_cycles", "izcs_ma", "dterr_ns", "eff_pct",
-                           "pnet_uw", "pctrl_uw", "pin_uw", "vin_mv",
+    assert values["points"] == [20123]
+    assert set(values) == {"points", "lock_cycles", "izcs_ma", "dterr_ns", "eff_pct",
+                           "pnet_uw", "pctrl_uw", "pvdd_uw", "pdrv_uw",
+                           "pin_uw", "vin_mv", "lx_over_v", "idle_na",
                            "leak_mp_na", "leak_mn_na", "vdg_mn_v", "vds_mn_v",
                            "vdg_mp_v", "vds_mp_v", "vdg_damp_v", "vds_damp_v"}
     assert result.stderr.count("measure converter: cycle ") == 14
@@ -72,6 +68,21 @@ def test_converter_path_argument(converter_raw, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert main(["converter", str(converter_raw / "conv.raw")]) == 0
     assert figures(capsys.readouterr().out)["lock_cycles"] == [4]
+
+
+def test_missing_log_fails(converter_raw, tmp_path, capsys):
+    (tmp_path / "conv.raw").write_bytes((converter_raw / "conv.raw").read_bytes())
+    assert main(["converter", str(tmp_path / "conv.raw")]) == 1
+    assert "run.log" in capsys.readouterr().err
+
+
+def test_log_without_points_fails(converter_raw, tmp_path, capsys):
+    (tmp_path / "conv.raw").write_bytes((converter_raw / "conv.raw").read_bytes())
+    (tmp_path / "run.log").write_text("Initial Transient Solution\n")
+    assert main(["converter", str(tmp_path / "conv.raw")]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "no 'Transient timepoints' line" in captured.err
 
 
 def test_truncated_converter_raw_fails(converter_raw, tmp_path, capsys):
@@ -108,33 +119,11 @@ def test_missing_vector_fails(tmp_path, capsys):
 
 
 # ----------------------------------------------------------------------------
-# Dead-time edges
-# ----------------------------------------------------------------------------
-
-def test_dtedge_folder(tmp_path, capsys, monkeypatch):
-    write_edges(tmp_path, EDGES)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert main(["dtedge"]) == 0
-    values = figures(capsys.readouterr().out)
-
-    assert values["dterr20_ns"] == pytest.approx([-0.4, 1.2], abs=0.05)
-    assert values["dterr150_ns"] == pytest.approx([0.1, 0.6], abs=0.01)
-
-
-def test_dtedge_missing_file_fails(tmp_path, capsys):
-    write_edges(tmp_path, {name: value for name, value in EDGES.items()
-                           if name != "150_b"})
-    assert main(["dtedge", str(tmp_path)]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "dtedge_150_b.raw" in captured.err
-
-
-# ----------------------------------------------------------------------------
 # Modes
 # ----------------------------------------------------------------------------
 
 def test_modes_file(tmp_path, capsys):
     rawfile.write(tmp_path / "modes.raw", mode_run(), binary=False)
+    (tmp_path / "run.log").write_text("Transient timepoints = 31000\n")
     assert main(["modes", str(tmp_path / "modes.raw")]) == 0
-    assert capsys.readouterr().out == "violations = 0\n"
+    assert capsys.readouterr().out == "violations = 0\npoints = 31000\n"

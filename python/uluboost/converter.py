@@ -29,9 +29,6 @@ class Cycle:
     dead:     DeadTime | None = None
     problem:  str | None = None
 
-    def within(self, limit):
-        return self.izcs is not None and abs(self.izcs) <= limit
-
     def describe(self):
         izcs = "none" if self.izcs is None else f"{self.izcs * 1e3:+.4f} mA"
         if self.dead is not None:
@@ -116,18 +113,26 @@ def measure_cycle(cycle, t, waves, thresholds):
 # Lock and extremes
 # ----------------------------------------------------------------------------
 
-def lock_cycle(cycles, limit=DEFAULT.izcs_limit):
-    """First cycle from which every cycle is within limit, else count + 1."""
-    first = len(cycles)
-    while first > 0 and cycles[first - 1].within(limit):
-        first -= 1
+def lock_cycle(cycles):
+    """First cycle that runs with LOCK high, else count + 1.
+
+    LOCK falling again after that cycle is a failure of the run.
+    """
+    flags = [cycle.lock for cycle in cycles]
+    if 1 not in flags:
+        return len(cycles) + 1
+    first = flags.index(1)
+    for cycle in cycles[first:]:
+        if not cycle.lock:
+            raise MeasureError(f"LOCK fell in cycle {cycle.index} after lock "
+                               f"in cycle {first + 1}")
     return first + 1
 
 
-def lock_from_currents(currents, limit=DEFAULT.izcs_limit):
-    cycles = [Cycle(index, 0.0, 0.0, "0" * CODE_BITS, 0, izcs=current)
-              for index, current in enumerate(currents, start=1)]
-    return lock_cycle(cycles, limit)
+def lock_from_flags(flags):
+    cycles = [Cycle(index, 0.0, 0.0, "0" * CODE_BITS, flag)
+              for index, flag in enumerate(flags, start=1)]
+    return lock_cycle(cycles)
 
 
 def lowest(values):
@@ -149,40 +154,61 @@ def highest(values):
 # ----------------------------------------------------------------------------
 
 def power(data, start, stop):
+    """Input, net and control power over whole cycles.
+
+    The control power is everything drawn from VDD plus everything drawn
+    from VOUT other than MP's own current, which is the current MP passes
+    from LX (its drain current, positive towards VOUT) less the current
+    that leaves the VOUT pin. The MP gate charge and the last pFET driver
+    stages are fed from VOUT, so they appear only in that difference.
+    """
     t = vector(data, "time")
     vin, vout, vdd = (vector(data, name) for name in ("vin", "vout", "vdd"))
     il, iout, ivdd = (vector(data, name) for name in ("il", "iout", "ivdd"))
+    imp = vector(data, "imp")
 
     pin = mean(t, vin * il, start, stop)
     pout = mean(t, vout * iout, start, stop)
-    pctrl = mean(t, vdd * ivdd, start, stop)
-    pnet = pout - pctrl
+    pvdd = mean(t, vdd * ivdd, start, stop)
+    pdrv = mean(t, vout * (imp - iout), start, stop)
+    pnet = pout - pvdd
     if not pin > 0:
         raise MeasureError(f"input power {pin:.6g} W is not positive, "
                            f"so no efficiency can be given")
     return {"eff_pct":  100 * pnet / pin,
             "pnet_uw":  pnet * 1e6,
-            "pctrl_uw": pctrl * 1e6,
+            "pctrl_uw": (pvdd + pdrv) * 1e6,
+            "pvdd_uw":  pvdd * 1e6,
+            "pdrv_uw":  pdrv * 1e6,
             "pin_uw":   pin * 1e6,
             "vin_mv":   mean(t, vin, start, stop) * 1e3}
 
 
+def idle_windows(cycles, thresholds=DEFAULT):
+    """The idle part of each cycle, after the damper has settled LX."""
+    windows = []
+    for cycle in cycles:
+        start = cycle.start + thresholds.idle_start
+        stop = cycle.start + thresholds.idle_stop
+        if stop > cycle.stop:
+            raise MeasureError(f"cycle {cycle.index} ends before its idle "
+                               f"window does ({stop:.6g} s)")
+        windows.append((start, stop))
+    return windows
+
+
+def idle_mean(t, signal, windows):
+    charge = sum(integral(t, signal, start, stop) for start, stop in windows)
+    return charge / sum(stop - start for start, stop in windows)
+
+
 def leakage(data, cycles, thresholds=DEFAULT):
+    """Switch leakage and VDD current over the idle part of the cycles."""
     t = vector(data, "time")
-    figures = {}
-    for figure, name in (("leak_mp_na", "imp"), ("leak_mn_na", "imn")):
-        current = np.abs(vector(data, name))
-        charge = duration = 0.0
-        for cycle in cycles:
-            start = cycle.start + thresholds.idle_start
-            stop = cycle.start + thresholds.idle_stop
-            if stop > cycle.stop:
-                raise MeasureError(f"cycle {cycle.index} ends before its idle "
-                                   f"window does ({stop:.6g} s)")
-            charge += integral(t, current, start, stop)
-            duration += stop - start
-        figures[figure] = charge / duration * 1e9
-    return figures
+    windows = idle_windows(cycles, thresholds)
+    return {"leak_mp_na": idle_mean(t, np.abs(vector(data, "imp")), windows) * 1e9,
+            "leak_mn_na": idle_mean(t, np.abs(vector(data, "imn")), windows) * 1e9,
+            "idle_na":    idle_mean(t, vector(data, "ivdd"), windows) * 1e9}
 
 
 def device_voltages(data):
@@ -194,6 +220,16 @@ def device_voltages(data):
              ("vdg_damp_v", vector(data, "dampg")),
              ("vds_damp_v", vector(data, "vin")))
     return {name: float(np.max(np.abs(lx - other))) for name, other in pairs}
+
+
+def overshoot(data, start, stop):
+    """Highest excursion of LX above VOUT in [start, stop]."""
+    t = vector(data, "time")
+    part = window(t, start, stop)
+    lx, vout = vector(data, "lx")[part], vector(data, "vout")[part]
+    if not lx.size:
+        raise MeasureError(f"no samples from {start:.6g} s to {stop:.6g} s")
+    return float(np.max(lx - vout))
 
 
 # ----------------------------------------------------------------------------
@@ -210,30 +246,30 @@ def measure(data, log, thresholds=DEFAULT):
         raise MeasureError(f"{count} complete cycles, at least "
                            f"{thresholds.minimum_cycles} are needed")
 
-    lock = lock_cycle(cycles, thresholds.izcs_limit)
+    lock = lock_cycle(cycles)
     if lock > count:
         after = cycles[-thresholds.fallback_cycles:]
-        log.append(f"no lock within {count} cycles")
+        log.append(f"LOCK never high within {count} cycles")
         log.append(f"figures taken over the last {len(after)} complete cycles")
     else:
         after = cycles[lock - 1:]
-        log.append(f"lock at cycle {lock} of {count}")
+        log.append(f"lock at cycle {lock} of {count}, from the LOCK pin")
 
-    currents = [cycle.izcs for cycle in after if cycle.izcs is not None]
-    errors = [cycle.dead.error for cycle in after if cycle.dead is not None]
     for cycle in after:
         if cycle.problem is not None:
             raise MeasureError(f"cycle {cycle.index}: {cycle.problem}")
-        if cycle.izcs is None:
-            log.append(f"cycle {cycle.index} has no turn-off current")
-        if cycle.dead is None:
-            log.append(f"cycle {cycle.index} has no dead time")
+        if cycle.izcs is None or cycle.dead is None:
+            raise MeasureError(f"cycle {cycle.index} after lock has no "
+                               f"complete MN and MP pulse")
+    currents = [cycle.izcs for cycle in after]
+    errors = [cycle.dead.error for cycle in after]
 
     figures = [("lock_cycles", lock),
                ("izcs_ma",     lowest(currents) * 1e3),
                ("izcs_ma",     highest(currents) * 1e3),
                ("dterr_ns",    lowest(errors) * 1e9),
-               ("dterr_ns",    highest(errors) * 1e9)]
+               ("dterr_ns",    highest(errors) * 1e9),
+               ("lx_over_v",   overshoot(data, after[0].start, cycles[-1].stop))]
     figures += power(data, after[0].start, cycles[-1].stop).items()
     figures += leakage(data, after, thresholds).items()
     figures += device_voltages(data).items()

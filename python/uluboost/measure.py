@@ -4,35 +4,46 @@
 
 import argparse
 import os
+import re
 import sys
 
-from . import converter, dtedge, modes
+from . import converter, modes
 from .rawfile import RawFileError, read
 from .waveform import MeasureError
 
-DEFAULT_FILES = {"converter": "conv.raw", "dtedge": "", "modes": "modes.raw"}
+DEFAULT_FILES = {"converter": "conv.raw", "modes": "modes.raw"}
+POINTS = re.compile(r"^Transient timepoints = (\d+)", re.MULTILINE)
 
 
 def default_path(bench):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise MeasureError("no path given and SIGNOFF_DIR is not set")
-    return os.path.join(folder, DEFAULT_FILES[bench]) if DEFAULT_FILES[bench] else folder
+    return os.path.join(folder, DEFAULT_FILES[bench])
+
+
+def time_points(path):
+    """Time points of the transient, from the simulator log beside the raw file."""
+    log = os.path.join(os.path.dirname(path), "run.log")
+    try:
+        counts = POINTS.findall(open(log, errors="replace").read())
+    except OSError as error:
+        raise MeasureError(f"{log}: {error.strerror}") from None
+    if not counts:
+        raise MeasureError(f"{log}: no 'Transient timepoints' line")
+    return int(counts[-1])
 
 
 def run(bench, path, log):
-    if bench == "dtedge":
-        if not os.path.isdir(path):
-            raise MeasureError(f"{path}: no such folder")
-        return dtedge.measure(path, log)
-
     data = read(path)
     try:
         if bench == "converter":
-            return converter.measure(data, log)
-        return modes.measure(data, log)
+            figures = converter.measure(data, log)
+        else:
+            figures = modes.measure(data, log)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
+    return figures + [("points", time_points(path))]
 
 
 def format_value(value):
@@ -45,7 +56,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m uluboost.measure")
     parser.add_argument("bench", choices=sorted(DEFAULT_FILES))
     parser.add_argument("path", nargs="?",
-                        help="raw file (dtedge: folder), default in $SIGNOFF_DIR")
+                        help="raw file, default in $SIGNOFF_DIR")
     arguments = parser.parse_args(argv)
 
     log = []

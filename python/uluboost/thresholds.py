@@ -9,7 +9,6 @@ from dataclasses import dataclass
 class Thresholds:
     vthp:            float = 0.35      # V
     fit_floor:       float = 0.3       # fraction of vout
-    izcs_limit:      float = 0.8e-3    # A
     minimum_cycles:  int   = 13
     fallback_cycles: int   = 4
     idle_start:      float = 10e-6     # s after the cycle start
