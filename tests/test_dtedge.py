@@ -115,20 +115,30 @@ def test_bad_codes_fail(text, message):
 # ----------------------------------------------------------------------------
 
 def test_worst_of_each_pair_in_both_orders(environment, monkeypatch, tmp_path):
-    (tmp_path / "codes").write_text("tt 1 2 37 38\n")
+    (tmp_path / "codes").write_text("tt 5 6 37 38\n")
     monkeypatch.setattr(dtedge, "CODES", str(tmp_path / "codes"))
     values, log = run(environment, monkeypatch,
-                      {"1": 1.2, "2": -0.4, "37": 0.1, "38": 0.6})
+                      {"5": 1.2, "6": -0.4, "37": 0.1, "38": 0.6})
     assert values["dterr20_ns"] == pytest.approx([-0.4, 1.2], abs=0.05)
     assert values["dterr150_ns"] == pytest.approx([0.1, 0.6], abs=0.01)
     assert values["points_edge"] == [438]
-    assert values["points"] == [401 + 402 + 437 + 438]
+    assert values["points"] == [405 + 406 + 437 + 438]
     assert len(log) == 4
 
     values, _ = run(environment, monkeypatch,
-                    {"1": -0.4, "2": 1.2, "37": 0.6, "38": 0.1})
+                    {"5": -0.4, "6": 1.2, "37": 0.6, "38": 0.1})
     assert values["dterr20_ns"] == pytest.approx([-0.4, 1.2], abs=0.05)
     assert values["dterr150_ns"] == pytest.approx([0.1, 0.6], abs=0.01)
+
+
+def test_codes_with_the_same_legs_share_one_edge(environment, monkeypatch,
+                                                  tmp_path):
+    (tmp_path / "codes").write_text("tt 2 3 37 38\n")
+    monkeypatch.setattr(dtedge, "CODES", str(tmp_path / "codes"))
+    values, log = run(environment, monkeypatch, {"2": 0.7, "37": 0.1, "38": 0.6})
+    assert values["dterr20_ns"] == pytest.approx([0.7, 0.7], abs=0.05)
+    assert values["dterr150_ns"] == pytest.approx([0.1, 0.6], abs=0.01)
+    assert len(log) == 3
 
 
 def test_failed_simulation_fails_the_bench(environment, monkeypatch, tmp_path):

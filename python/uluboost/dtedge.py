@@ -124,7 +124,7 @@ def simulate(folder, text, names):
 
 
 def bench(environment, root, log, thresholds=DEFAULT):
-    """Figures of one corner and sample: both Vin, every code of the pair."""
+    """Figures of one corner and sample: both Vin, every leg setting of the pairs."""
     try:
         corner = environment["SIGNOFF_CORNER"]
         folder = environment["SIGNOFF_DIR"]
@@ -135,8 +135,14 @@ def bench(environment, root, log, thresholds=DEFAULT):
     legs = decoder(open(os.path.join(root, PACKAGE)).read())
     pairs = tracking_codes(open(os.path.join(root, CODES)).read(), corner)
 
-    edges = [(f"vin{vin_mv}_code{code}", vin_mv, code, legs(code))
-             for vin_mv, codes in pairs.items() for code in codes]
+    # Codes of a pair that decode to the same legs give the same edge, since
+    # the code reaches the delay element only through the legs.
+    edges, seen = [], set()
+    for vin_mv, codes in pairs.items():
+        for code in codes:
+            if (vin_mv, legs(code)) not in seen:
+                seen.add((vin_mv, legs(code)))
+                edges.append((f"vin{vin_mv}_code{code}", vin_mv, code, legs(code)))
     runs = simulate(folder, deck(root, header, netlist, edges),
                     [edge[0] for edge in edges])
 
