@@ -1,6 +1,6 @@
 ulb_bias start-up bench
 * ============================================================================
-* bias.sp  start-up, ready and supply current of ulb_bias
+* bias.sp  start-up, ready flag and supply current of ulb_bias
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -25,38 +25,46 @@ xload ready 0 0 vdd vdd readyb  sky130_fd_sc_hd__inv_1
 * Analyses and figures
 * ----------------------------------------------------------------------------
 .control
-op
-let idd_off_na = -1e9 * i(Vdd)
-print idd_off_na
-
 tran 5n 60u uic
-let tend    = 60u
 let ten     = 1u + 0.5n
 let ibd     = i(Vmd)
 let ibt     = i(Vmt)
-let final   = ibd[length(ibd) - 1]
+let npts    = length(ibd)
+let final   = ibd[npts - 1]
 let ibd_na  = 1e9 * final
-let ibt_na  = 1e9 * ibt[length(ibt) - 1]
+let ibt_na  = 1e9 * ibt[npts - 1]
 let idd     = -i(Vdd)
-let idd_na  = 1e9 * idd[length(idd) - 1]
+let idd_na  = 1e9 * idd[npts - 1]
 
-* The band test needs a bias that has started, so a cold bias prints no settle_us
+* settling to the 5% band
 if final < 20n
   echo "ERROR: ibd at the end of the run is below 20 nA, the bias did not start"
 else
-  let outside = abs(ibd - final) gt 0.05 * final
-  let tlast   = vecmax(time * outside)
+  let outside   = abs(ibd - final) gt 0.05 * final
+  let tlast     = vecmax(time * outside)
   let settle_us = 1e6 * (tlast - ten)
   print settle_us
 end
 
-let rdy   = v(ready) gt 0.5 * v(vdd)
-let rlast = vecmax(time * (1 - rdy))
-if rdy[length(rdy) - 1] < 0.5
-  echo "ERROR: ready is low at the end of the run"
+* ready rise, margin and drops
+
+* Points with ready low are pushed 1 s past the run, so the least time left
+* is the first rise, and a ready that never rose gives more than 1 s.
+let rdy    = v(ready) gt 0.5 * v(vdd)
+let tfirst = vecmin(time + 1 * (1 - rdy))
+if tfirst > 1
+  echo "ERROR: ready never rose"
 else
-  let ready_us = 1e6 * (rlast - ten)
-  print ready_us
+  if final < 20n
+    echo "ERROR: ready rose with the bias off"
+  else
+    let atrise      = vecmax(ibd * (time eq tfirst))
+    let ready_frac  = atrise / final
+    let ready_us    = 1e6 * (tfirst - ten)
+    let falls       = rdy[0, npts - 2] * (1 - rdy[1, npts - 1])
+    let ready_drops = mean(falls) * length(falls)
+    print ready_frac ready_drops ready_us
+  end
 end
 
 print ibd_na ibt_na idd_na

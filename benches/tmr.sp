@@ -3,15 +3,17 @@ ulb_tmr on-time bench
 * tmr.sp  on-time, step, one-shot and supply current of ulb_tmr
 * ============================================================================
 
-.param code=0 ben=1 ten=1
-.param t0=3u enw=1.5u ponw=400n
+* The bias starts 10 us ahead of en, because ulb_bias still creeps for some
+* microseconds after its own enable.
+.param code=0 ben=1 ten=1 tgrid=11u
+.param t0=10u enw=1.5u ponw=400n per=20u
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
 Vdd   vdd   0  {vdd}
 Vddt  vddt  0  {vdd}
-Vben  ben   0  pulse(0 {ben*vdd} 0.1u 1n 1n 1 2)
+Vben  ben   0  pwl(0 0 0.1u 0 {0.1u + 1n} {ben * vdd} 53u {ben * vdd} {53u + 1n} 0)
 
 xbias ben bready ibd ib vdd 0  ulb_bias
 xmd   ibd   ibd  0    0    sky130_fd_pr__nfet_01v8  W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -19,8 +21,9 @@ xmd   ibd   ibd  0    0    sky130_fd_pr__nfet_01v8  W=1 L=1 nf=1 ad=0.29 as=0.29
 * ----------------------------------------------------------------------------
 * Timer inputs from kit inverters
 * ----------------------------------------------------------------------------
-Ven   en    0  pulse(0 {ten*vdd} {t0} 0.1n 0.1n {enw} 20u)
-Vponb ponb  0  pulse({vdd} 0 {t0 + 1u} 0.1n 0.1n {ponw} 20u)
+Venb  enb   0  pulse({vdd} {vdd * (1 - ten)} {t0} 0.1n 0.1n {enw} {per})
+xen   enb 0 0 vdd vdd en  sky130_fd_sc_hd__inv_2
+Vponb ponb  0  pulse({vdd} 0 {t0 + 1u} 0.1n 0.1n {ponw} {per})
 xpon  ponb 0 0 vdd vdd pon  sky130_fd_sc_hd__inv_2
 
 Vc0   c0b   0  {vdd * (1 - (code - 2 * floor(code / 2)))}
@@ -40,12 +43,21 @@ xdut  pon en code5 code4 code3 code2 code1 code0 ib toff vddt 0  ulb_tmr
 xload toff 0 0 vdd vdd toffb  sky130_fd_sc_hd__inv_2
 Cw    toff  0  3f
 
+* ----------------------------------------------------------------------------
+* Time grid
+* ----------------------------------------------------------------------------
+* The repeating corners force a point every 0.5 ns from tgrid to the end of
+* the run, because ngspice steps over the self-timed trip without them.
+Vgrid grid  0  pwl(0 0 0.25n 1m 0.5n 0) td={tgrid} r=0
+Rgrid grid  0  1meg
+
 .option method=gear
 
 * ----------------------------------------------------------------------------
 * On-time per code, then the one-shot with the bias off
 * ----------------------------------------------------------------------------
 .control
+save v(pon) v(toff) v(vdd) i(Vddt)
 let ontime = vector(7)
 compose codes values 0 1 2 31 32 63 0
 let k = 0
@@ -58,11 +70,11 @@ while k lt 7
     alterparam ten = 0
   end
   reset
-  tran 20p 4.5u 2.9u 0.2n
+  tran 20p 11.42u 10.9u 20n
   let tpon  = 0
   let ttoff = 0
   meas tran tpon  when v(pon)=0.5*v(vdd) rise=1
-  meas tran ttoff when v(toff)=0.5*v(vdd) rise=1 from=4u
+  meas tran ttoff when v(toff)=0.5*v(vdd) rise=1 from=11u
   if ttoff le tpon
     echo "ERROR: toff did not rise after pon for run $&k"
     let failed = 1
@@ -84,17 +96,22 @@ if failed = 0
 end
 
 * ----------------------------------------------------------------------------
-* Average timer supply over one 20 us cycle at code 27
+* Timer supply over a 20 us cycle at code 27, then idle and disabled
 * ----------------------------------------------------------------------------
 alterparam code = 27
 alterparam ben = 1
 alterparam ten = 1
 alterparam enw = 1.1u
 alterparam ponw = 60n
+alterparam tgrid = 100u
 reset
-tran 1n 42.5u 22.5u 1n
-meas tran qavg integ i(Vddt) from=22.5u to=42.5u
+tran 1n 70u 0 200n
+meas tran qavg integ i(Vddt) from=29.9u to=49.9u
+meas tran ioff avg i(Vddt) from=38u to=49u
+meas tran idis avg i(Vddt) from=60u to=70u
 let idd_avg_na = -1e9 * qavg / 20u
-print idd_avg_na
+let idd_off_na = -1e9 * ioff
+let idd_dis_na = -1e9 * idis
+print idd_avg_na idd_off_na idd_dis_na
 .endc
 .end

@@ -27,13 +27,18 @@ C {lab_pin.sym} 20 630 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 20 660 0 1 {name=l16 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MN1 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l17 lab=b}
-C {lab_pin.sym} -20 880 0 0 {name=l18 lab=a}
+C {lab_pin.sym} -20 880 0 0 {name=l18 lab=ad}
 C {lab_pin.sym} 20 910 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 880 0 1 {name=l20 lab=VSS}
 T {taper of about 5 per stage} 150 870 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 400 440 0 0 {name=XDLY VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 360 440 0 0 {name=l41 lab=a}
+C {lab_pin.sym} 440 440 0 1 {name=l42 lab=ad}
+T {MN turns off this much later than noff starts the dead time, so the pFET path can reach LX early at 150 mV} 520 430 0 0 0.2 0.2 {}
+T {clkdlybuf4s50, because the hvt pfet in dlygate4sd3_1 leaks 1.6 uA at ss 2.0 V 70 C} 520 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MP1 W=7 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 1 {name=l21 lab=b}
-C {lab_pin.sym} -20 1100 0 0 {name=l22 lab=a}
+C {lab_pin.sym} -20 1100 0 0 {name=l22 lab=ad}
 C {lab_pin.sym} 20 1070 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 20 1100 0 1 {name=l24 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=MN2 W=14 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}

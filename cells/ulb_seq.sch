@@ -20,30 +20,31 @@ C {sky130_stdcells/buf_1.sym} 0 660 0 0 {name=XP1 VGND=VSS VNB=VSS VPB=VDD VPWR=
 C {lab_pin.sym} -40 660 0 0 {name=l8 lab=pg}
 C {lab_pin.sym} 40 660 0 1 {name=l9 lab=pgok}
 T {MP gate sensed high} 150 650 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 0 880 0 0 {name=XS1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 880 0 0 {name=XS1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 880 0 0 {name=l10 lab=pgok}
 C {lab_pin.sym} 40 880 0 1 {name=l11 lab=sa1}
-T {strobe about 2 ns after MP has opened, four cells of 0.45 ns} 150 870 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 0 1100 0 0 {name=XS2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {strobe about 1.7 ns after MP has opened at tt, four cells of 0.38 ns} 150 870 0 0 0.2 0.2 {}
+T {Delay cells are clkdlybuf4s50_1, because the 0.42/0.5 pfet_01v8_hvt inside dlygate4sd3_1 leaks about 1.6 uA in the ss models at 2.0 V and 70 C.} 150 920 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 1100 0 0 {name=XS2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 1100 0 0 {name=l12 lab=sa1}
 C {lab_pin.sym} 40 1100 0 1 {name=l13 lab=sa2}
-C {sky130_stdcells/dlygate4sd3_1.sym} 0 1320 0 0 {name=XS3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 1320 0 0 {name=XS3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 1320 0 0 {name=l14 lab=sa2}
 C {lab_pin.sym} 40 1320 0 1 {name=l15 lab=sa3}
-C {sky130_stdcells/dlygate4sd3_1.sym} 0 1540 0 0 {name=XS4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 1540 0 0 {name=XS4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 1540 0 0 {name=l16 lab=sa3}
 C {lab_pin.sym} 40 1540 0 1 {name=l17 lab=sd1}
-C {sky130_stdcells/dlygate4sd3_1.sym} 0 1760 0 0 {name=XS5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 1760 0 0 {name=XS5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 1760 0 0 {name=l18 lab=sd1}
 C {lab_pin.sym} 40 1760 0 1 {name=l19 lab=sb1}
-T {strobe width about 2 ns} 150 1750 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 0 1980 0 0 {name=XS6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {strobe width about 1.6 ns at tt} 150 1750 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 0 1980 0 0 {name=XS6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 1980 0 0 {name=l20 lab=sb1}
 C {lab_pin.sym} 40 1980 0 1 {name=l21 lab=sb2}
-C {sky130_stdcells/dlygate4sd3_1.sym} 700 0 0 0 {name=XS7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 700 0 0 0 {name=XS7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 660 0 0 0 {name=l22 lab=sb2}
 C {lab_pin.sym} 740 0 0 1 {name=l23 lab=sb3}
-C {sky130_stdcells/dlygate4sd3_1.sym} 700 220 0 0 {name=XS8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 700 220 0 0 {name=XS8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 660 220 0 0 {name=l24 lab=sb3}
 C {lab_pin.sym} 740 220 0 1 {name=l25 lab=sd2}
 C {sky130_stdcells/inv_1.sym} 700 440 0 0 {name=XS9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
@@ -53,7 +54,7 @@ C {sky130_stdcells/and2_1.sym} 700 660 0 0 {name=XS10 VGND=VSS VNB=VSS VPB=VDD V
 C {lab_pin.sym} 640 640 0 0 {name=l28 lab=sd1}
 C {lab_pin.sym} 640 680 0 0 {name=l29 lab=sd2b}
 C {lab_pin.sym} 760 660 0 1 {name=l30 lab=strobe}
-C {sky130_stdcells/dlygate4sd3_1.sym} 700 880 0 0 {name=XC1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 700 880 0 0 {name=XC1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 660 880 0 0 {name=l31 lab=noff}
 C {lab_pin.sym} 740 880 0 1 {name=l32 lab=cd1}
 T {clear pulse at NON falling} 850 870 0 0 0.2 0.2 {}
@@ -67,19 +68,19 @@ C {lab_pin.sym} 760 1320 0 1 {name=l37 lab=clear}
 C {sky130_stdcells/inv_1.sym} 700 1540 0 0 {name=XD1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 660 1540 0 0 {name=l38 lab=cmp_valid}
 C {lab_pin.sym} 740 1540 0 1 {name=l39 lab=cvb}
-C {sky130_stdcells/dlygate4sd3_1.sym} 700 1760 0 0 {name=XN1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 700 1760 0 0 {name=XN1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 660 1760 0 0 {name=l40 lab=non}
 C {lab_pin.sym} 740 1760 0 1 {name=l41 lab=nd1}
-T {NON held about 1.4 ns past its fall, until clear has reset cmp_valid} 850 1750 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 700 1980 0 0 {name=XN2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {NON held about 1.3 ns past its fall at tt, until clear has reset cmp_valid} 850 1750 0 0 0.2 0.2 {}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 700 1980 0 0 {name=XN2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 660 1980 0 0 {name=l42 lab=nd1}
 C {lab_pin.sym} 740 1980 0 1 {name=l43 lab=nd2}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1400 0 0 0 {name=XN3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 1400 0 0 0 {name=XN3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1360 0 0 0 {name=l44 lab=nd2}
 C {lab_pin.sym} 1440 0 0 1 {name=l45 lab=nd3}
 C {sky130_stdcells/nor3_1.sym} 1400 220 0 0 {name=XD2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1340 180 0 0 {name=l46 lab=non}
-C {lab_pin.sym} 1340 220 0 0 {name=l47 lab=nd3}
+C {lab_pin.sym} 1340 220 0 0 {name=l47 lab=nd4}
 C {lab_pin.sym} 1340 260 0 0 {name=l48 lab=cvb}
 C {lab_pin.sym} 1460 220 0 1 {name=l49 lab=damp}
 T {damper on from the decision to the next NON, with no runt at the NON fall} 1550 210 0 0 0.2 0.2 {}
@@ -114,3 +115,6 @@ C {opin.sym} -400 400 0 0 {name=p11 lab=en}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=VDD}
 C {iopin.sym} -400 480 0 0 {name=p13 lab=VSS}
 T {Cycle timing glue: NON gating, strobe, clear, damper and enables} -400 -240 0 0 0.3 0.3 {}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 1400 1320 0 0 {name=XN4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1360 1320 0 0 {name=l59 lab=nd3}
+C {lab_pin.sym} 1440 1320 0 1 {name=l60 lab=nd4}

@@ -20,20 +20,33 @@ Both outputs are twice the core current. ibd is sourced by a PMOS copy and
 is meant for the NMOS diode of the delay element. ibt is sunk by an NMOS
 copy from the timer's PMOS diode.
 
-When en is low, the PMOS gate is pulled to VDD and the NMOS gate to VSS,
-so every branch is off. At en rising, a start-up flag node is released
-from VSS and a kick transistor pulls the PMOS gate down until a small copy
-of the core current charges the flag. The kick path carries no current
-after start-up.
+When en is low, the PMOS gate is pulled to VDD, the NMOS gate, ibd and ibt
+are pulled to VSS, and every branch is off. At en rising, a start-up flag
+node is released from VSS and a kick transistor pulls the PMOS gate down
+until a small copy of the core current charges the flag. The kick path
+carries no current after start-up. The kick leaves ibd at several
+microamps for about 100 ns, and the current then falls back to its final
+value from above.
 
-The ready detector compares a half-size PMOS copy of the core current with
-a half-size replica of the degenerated branch on its own 6.2 mm resistor.
-The replica follows the core current only weakly, so the PMOS side wins
-once the core is near its final value. The PMOS side is sized about
-13% stronger than the replica at the final value (a hand estimate from
-the device currents, not a measured trip point). ready is the detector output gated with en, and the detector node
-is discharged whenever en is low. A glitch on en therefore forces a full
-restart, and ready returns only when the current is back.
+ready is set by a filtered flag. Two comparisons decide whether the filter
+capacitor may charge:
+
+- At det, a PMOS copy of 0.8 times the core current (MPR) is set against a
+  half-size replica of the degenerated branch (MNR) on its own resistor.
+  The replica follows n1 only weakly, so the copy wins only when the core
+  current is above roughly 60% of its final value.
+- At lag, one core copy (MPQ) is set against twice the NMOS diode (MNQ).
+  lag is high while n1 trails the PMOS gate, which is the case while the
+  kick or a slow start holds the PMOS gate low.
+
+While det is high and lag is low, MPF charges the 1.3 pF MIM capacitor CF
+through 4.6 mm of res_high_po_0p35. Otherwise MNF discharges it at once.
+The RC time of about 5 us outlasts the start-up surge. ready is the
+filtered flag gated with en. Once the filter has tripped, MNH adds one more
+resistor unit (R7) to the replica, which lowers the trip point for
+hysteresis, and MPQS switches the lag comparison off. A glitch on en
+discharges the filter and restarts the core, so ready returns only after a
+full start-up.
 
 1.2 Ports
 ---------
@@ -44,7 +57,7 @@ The ports are listed below in symbol order.
 Port   Direction Function
 ====== ========= ====================================================
 en     input     Enable, VDD levels
-ready  output    High when en is high and the bias is up
+ready  output    High when en is high and the bias has settled
 ibd    output    About 100 nA sourced into an NMOS diode (0.3 to 0.8 V)
 ibt    inout     About 100 nA sunk from a PMOS diode at VDD
 VDD    inout     Supply, 1.6 V to 2.0 V
@@ -54,24 +67,54 @@ VSS    inout     Ground
 1.3 Measured figures
 --------------------
 
-The figures below come from ``signoff sim build/scratch/timer.toml bias
---corner CORNER`` run on 2026-12-22 on the schematic netlist. The
-configuration is a scratch file that lists ulb_bias and ulb_tmr and the
-testbench benches/bias.sp. Settling is counted from en crossing VDD/2 to
-the last time ibd leaves a 5% band around its value at 60 us. idd is the
+The figures come from the testbench benches/bias.sp, run with ``signoff
+sim build/scratch/bias/bias.toml bias --corner CORNER`` on 2026-12-22 on
+the schematic netlist. The scratch configuration holds the four corners
+of the sign-off.
+Every node starts at 0 V and en rises at 1 us. Settling is counted from en
+crossing VDD/2 to the last time ibd leaves a 5% band around its value at
+60 us. ready_frac is ibd at the rise of ready divided by that final value,
+and ready_drops counts the falls of ready after its first rise. idd is the
 whole supply current at 60 us, including the ibt load on the same supply.
 
-========== ========== ========= ====== ====== ====== ========
-Corner     settle_us  ready_us  ibd_na ibt_na idd_na idd_off
-========== ========== ========= ====== ====== ====== ========
-tt         1.36       0.012     98.6   104.9  325.6  0.03 nA
-ss_cold    1.39       0.017     87.5   90.3   285.6  0.02 nA
-ff_hot     1.37       0.009     111.4  121.8  373.0  0.13 nA
-========== ========== ========= ====== ====== ====== ========
+The nominal figures at the four corners are given below.
 
-The temperature and supply behaviour of ibd was taken from a scratch
-operating-point sweep at tt (not a committed testbench), with the bias
-loads of the testbench. The values are in nA.
+========== ========= ======== ========== ====== ====== ======
+Corner     settle_us ready_us ready_frac ibd_na ibt_na idd_na
+========== ========= ======== ========== ====== ====== ======
+tt         1.36      3.76     1.0005     98.6   104.9  321.6
+ss_cold    1.40      4.51     1.0017     87.5   90.3   282.2
+ss_hot     1.64      4.76     1.0003     87.4   97.9   289.1
+ff_hot     1.37      3.01     1.0013     111.4  121.8  368.8
+========== ========= ======== ========== ====== ====== ======
+
+The same bench was run with ``--samples 30`` at the four corners and at
+the supply and temperature pairs that the corners do not cover (``--at
+vdd=1.6 --at temp=0`` and so on). The table gives the range over the 30
+samples. ready rose in every sample and never fell.
+
+=================== ============ ============ ================ ===========
+Corner              settle_us    ready_us     ready_frac       ready_drops
+=================== ============ ============ ================ ===========
+tt                  1.29 to 1.43 3.52 to 4.08 1.0004 to 1.0008 0
+ss_cold             1.32 to 1.48 4.18 to 4.92 1.0009 to 1.0059 0
+ss_hot              1.55 to 1.73 4.47 to 5.12 1.0003 to 1.0005 0
+ff_hot              1.29 to 1.44 2.81 to 3.25 1.0009 to 1.0022 0
+ff, 1.6 V, 0 C      1.09 to 1.20 2.77 to 3.25 1.0008 to 1.0019 0
+ff, 1.6 V, 70 C     1.31 to 1.47 3.01 to 3.55 1.0009 to 1.0019 0
+ss, 2.0 V, 0 C      1.29 to 1.44 4.15 to 4.75 1.0003 to 1.0006 0
+=================== ============ ============ ================ ===========
+
+The margin of the det comparison was taken from a scratch copy of the
+cell with det split into its two sides, each held at VDD/2 after start-up
+(``signoff sim build/scratch/bias/bias.toml probe --samples 30`` at the
+same seven conditions, 2026-12-22). The copy exceeded the replica at the
+final current by a factor of 1.46 to 2.00 over all 210 samples, so the
+comparison trips at roughly 50% to 70% of the final current.
+
+The temperature and supply behaviour of ibd was taken from the same
+testbench at tt with ``--at vdd=1.6,1.8,2.0 --at temp=0,27,70`` on
+2026-12-22. The values are in nA.
 
 ======= ===== ===== =====
 VDD     0 C   27 C  70 C
@@ -81,24 +124,29 @@ VDD     0 C   27 C  70 C
 2.0 V   101.2 100.1 97.7
 ======= ===== ===== =====
 
-An en pulse pattern was also run in a scratch transient at tt only. A
-20 ns low glitch on en dropped ready at once, and ready was high again
-80 ns after en returned, with ibd above its final value. A 20 ns high
-pulse on en from the disabled state left ready low.
-
 1.4 Notes
 ---------
 
-ready rises during the start-up surge, about 10 ns after en, because ibd
-is then well above its final value. ibd reaches its 5% band only after
-about 1.4 us. A user that needs the settled current must wait for that
-time after ready.
+ready rises 2.8 us to 5.1 us after en, so it is sampled at the first CLK
+rising edge after enable in the converter runs, where en rises 10 us
+before that edge.
 
-At enable, ibd carries a surge of several microamps for about 100 ns into
-the delay element's diode.
+Under the planted fault tests/faults/bias_kick_polarity.patch, which
+removes the kick at enable, the core creeps up from a mid-rail PMOS gate.
+The lag comparison then holds ready low until the current has settled.
+The fault gives settle_us of 25.3 at tt and 20.8 at ss_hot, so
+bias_startup fails, but only 14.8 at ss_cold and 15.5 at ff_hot
+(``signoff sim build/scratch/bias/bias.toml bias --corner
+tt,ss_cold,ss_hot,ff_hot`` on the patched copy, 2026-12-22).
 
-The supply current at ff_hot (373 nA) is above the 0.35 uA budget. The
-budget holds at tt and ss_cold.
+The det comparison stays on after ready is up and costs about 40 nA at
+tt. A scratch variant that latched the filter and switched
+both branches off at once saved 20 nA at tt, but the charge moved by the
+switches kicked ibd to 133% of its final value 4 us after en and stretched
+settle_us to 4.7 us at tt and 5.9 us at ss_hot.
+
+The supply current at ff_hot (369 nA) is above the 0.35 uA budget. The
+budget holds at tt, ss_cold and ss_hot.
 
 2. ulb_tmr
 ==========
@@ -106,45 +154,73 @@ budget holds at tt and ss_cold.
 2.1 Design
 ----------
 
-The on-time is set by comparing a capacitor ramp with a DAC threshold.
-The timer's own PMOS diode (W=1 L=1) takes about 100 nA from ulb_bias
-through ib. A 2:1 NMOS step feeds a second PMOS diode of four units
-(about 43 nA), and every DAC bit and the ramp source are copies of one
-unit of that diode (W=0.42 L=1, about 10.7 nA). The DAC sources code
-times one unit, plus a pedestal of about half a unit, into 950 um of
-res_high_po_0p35, so one code is about 10 mV. The ramp source (28 units)
-charges a 5 um by 5 um cap_mim_m3_1 at about 5 mV/ns. The step is then
-set by the product of the threshold resistor and the ramp capacitance,
-and by the unit count ratio.
+The on-time is the time that a capacitor ramp takes to reach a threshold
+set by a 6-bit current DAC into a resistor, plus the comparator and latch
+delay. The ramp capacitor is the gate oxide of an nfet_01v8 held in
+inversion (gate at VDD, source and drain on the ramp), and the threshold
+resistor is 1.64 mm of n+ diffusion (res_generic_nd, W 0.42 um, about
+450 kohm). Neither moves with the process corner, unlike the poly resistor
+and the MIM capacitor of the first cut, so the step follows only the
+temperature coefficient of the diffusion (about +0.14%/K). The ramp source
+and every DAC weight are copies of one unit current, so the bias current
+cancels out of the step.
 
-The comparator has a PMOS input pair, an NMOS mirror load and an NMOS
-second stage. It runs at 150 nA while en is high and gets about 4 uA
-through a poly resistor while pon and en are both high. A current mirror
-was tried for the boost, but switching its large gate capacitance
-disturbed ib. A 150 fF MIM capacitor on the threshold node reduces the
-kickback from the pair's tail node. The stage-1 output is held at VSS
-while pon is low, so every code starts from the same state.
+Every current source is one unit cell, a pfet_01v8 (W 0.42 um, L 1 um)
+behind its own switch. Bit k of the DAC is 2^k such cells, so the carry
+from code 31 to 32 compares 31 cells with 32 identical ones and does not
+depend on how the corner models treat finger counts. The unit diode has ten
+cells and takes 200 nA from an NMOS mirror on ib, which gives about 20 nA a
+cell and about 9 mV a code at the threshold. The ramp source has twelve
+cells behind a cascode whose gate is at VSS, which keeps the ramp swing off
+the common gate node (bp2). One pedestal cell adds about one unit to the
+threshold, which sets the code-0 on-time.
 
-The ramp is held at VSS while pon is low. A cross-coupled NOR latch sets
-toff on the comparator output or on the one-shot and clears it while pon
-is low. The one-shot charges 200 fF through 1.7 mm of res_high_po_0p35
-from VDD during pon and uses no bias current.
+When en rises, bp2 must come down from VDD. For about 140 ns, timed by an RC
+on en, a kick sink mirrored from nx pulls bp2 at about ten times the diode
+current. The DAC switches close only when the kick ends, so the threshold
+does not overshoot. The threshold then settles with a time constant of
+about 190 ns, because the junction capacitance of the diffusion resistor
+sits on it. In a scratch transient at tt (code 31, schematic, 2026-12-22),
+bp2 was within 0.1 mV and the threshold within 1.0% of their values 2.5 us
+after en when 1 us had passed. The same 1 us passes from act to pon in the
+converter, so the benches see the same error.
 
-When en is low, the diode, the DAC, the ramp source and the comparator are
-switched off, and ib is left to fall to VSS.
+The comparator has a pfet_01v8 input pair (W 2 um, L 0.3 um) over an lvt
+NMOS mirror. A standby tail current of about 1 uA flows from VDD through a
+poly resistor for the whole active window, and a boost through a second
+poly resistor (about 11 uA at ss_cold and 33 uA at ff_hot, estimated from
+the tail voltage) is added while pon and en are high. The
+standby current keeps the tail step at pon small, because that step couples
+into both inputs. The second stage is an lvt NMOS against a load of about 10 nA.
+The ramp and the first-stage output are held at VSS while pon or en is low.
+
+A cross-coupled NOR latch sets toff on the comparator trip or on the
+one-shot and clears it while pon is low. The one-shot charges an nfet_01v8
+gate-oxide capacitor (W 5 um, L 4.3 um) from VDD through 1.72 mm of
+res_high_po_0p35 while pon is high, and it uses no bias current.
+
+When en is low, every bias node and every internal gate is held at a rail.
+ib, nx and the comparator mirror node are pulled to VSS, so the sink in
+ulb_bias carries no current while the bias runs between active windows. bp2
+is pulled to VDD, and every unit switch, the tail switches and the switch
+under the second stage are open. The switches that still see VDD across a
+path to VSS while off have L 0.5 um, because at their minimum length the
+timer drew 37 nA with en low at ff_hot (scratch run of benches/tmr.sp,
+2026-12-22).
 
 2.2 Ports
 ---------
 
-The ports are listed below in symbol order.
+The ports are listed below in symbol order. They are unchanged from the
+first cut.
 
 =========== ========= ==============================================
 Port        Direction Function
 =========== ========= ==============================================
 pon         input     High while the pFET is on; starts the ramp
-en          input     Enables the bias, DAC and comparator
+en          input     Active window; enables the bias, DAC and comparator
 code5..0    input     On-time code, settled 900 ns before pon
-ib          inout     Bias input, PMOS diode at VDD
+ib          inout     Bias input, about 100 nA into a PMOS diode at VDD
 toff        output    Rises when the on-time has elapsed, falls with pon
 VDD         inout     Supply, 1.6 V to 2.0 V
 VSS         inout     Ground
@@ -153,44 +229,113 @@ VSS         inout     Ground
 2.3 Measured figures
 --------------------
 
-The figures below come from ``signoff sim build/scratch/timer.toml tmr
---corner CORNER`` run on 2026-12-22 on the schematic netlist with the
-testbench benches/tmr.sp. The timer is fed by ulb_bias. The on-time is
-taken from pon to toff, both through VDD/2. The one-shot figure is
-measured with en low and ulb_bias disabled. idd_avg is the timer supply
-averaged over one 20 us cycle at code 27 with en high for 1.1 us and pon
-for 60 ns. Times are in ns and currents in nA.
+The figures below come from ``signoff sim build/scratch/tmr/tmr.toml tmr
+--corner tt,ss_cold,ss_hot,ff_hot -j 2``, run on 2026-12-22 on the
+schematic netlist, with the other cells as committed in e873dcc. The
+configuration is a scratch file with the four corners of the
+specification, ss_hot included. benches/tmr.sp feeds the timer from
+ulb_bias, which is enabled 10 us before the timer's en. Each code starts
+from a fresh transient, en rises 1 us before pon, and the on-time is taken
+from pon to toff through VDD/2. The one-shot is measured with en low and
+ulb_bias disabled. idd_avg is the timer supply averaged over one 20 us
+cycle at code 27 with en high for 1.1 us and pon for 60 ns. idd_off is
+its supply with en low after that cycle while the bias runs, and idd_dis
+the same with the bias disabled too. Times are in ns and currents in nA.
+The bench forces a time point every 0.5 ns from pon onwards. Run on the
+first cut at tt, it matched the former 0.2 ns maximum step within 0.06 ns.
 
-==================== ====== ======= ======
-Figure               tt     ss_cold ff_hot
-==================== ====== ======= ======
-offset_ns            5.87   9.05    4.09
-step01_ns            1.80   2.01    1.62
-step12_ns            2.12   2.59    1.77
-step3132_ns          1.99   3.68    1.00
-step_ns (average)    1.99   2.54    1.58
-max_ns (code 63)     131.3  169.3   103.3
-oneshot_ns           248.5  303.2   194.9
-idd_avg_na           84.3   63.8    162.5
-==================== ====== ======= ======
+The figures at the four corners are given below.
 
-The on-time bench uses a maximum time step of 0.2 ns. A 2 ns maximum step
-let the toff latch flip without a comparator output at ff_hot.
+=============== ====== ======= ====== ======
+Figure          tt     ss_cold ss_hot ff_hot
+=============== ====== ======= ====== ======
+offset_ns       3.70   5.53    3.88   3.31
+step01_ns       1.98   1.88    2.04   2.32
+step12_ns       2.22   2.10    2.30   2.33
+step3132_ns     2.05   2.04    2.16   2.14
+step_ns         2.077  2.054   2.184  2.149
+max_ns          134.6  135.0   141.5  138.7
+oneshot_ns      251.1  276.8   293.2  221.4
+idd_avg_na      219    157     270    305
+idd_off_na      0.28   0.21    0.52   0.62
+idd_dis_na      0.28   0.20    0.52   0.61
+=============== ====== ======= ====== ======
+
+The crossings of Vout and temperature at each process come from the same
+command with ``--at vdd=1.6,2.0 --at temp=0,70`` at tt, ss_cold and
+ff_hot (each keeps its R and C corner), run on 2026-12-22. ss at 1.6 V,
+0 C is ss_cold and ss at 2.0 V, 70 C is ss_hot, so those two columns repeat
+the table above. The figures are listed below.
+
+=============== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+Process         tt    tt    tt    tt    ss    ss    ff    ff    ff    limit
+Vout (V)        1.6   2.0   1.6   2.0   2.0   1.6   1.6   2.0   1.6
+Temperature (C) 0     0     70    70    0     70    0     0     70
+=============== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+offset_ns       4.63  3.39  4.20  3.11  4.13  5.08  3.72  2.70  4.41  3 to 5
+step01_ns       1.88  1.94  2.03  2.06  1.90  1.99  1.97  1.97  2.29  1.6 to 2.4
+step12_ns       2.16  2.13  2.36  2.35  2.13  2.29  2.18  2.17  2.36  1.6 to 2.4
+step3132_ns     2.04  1.99  2.19  2.16  1.99  2.19  2.02  1.98  2.17  1.6 to 2.4
+step_ns         2.055 1.996 2.204 2.179 2.000 2.206 2.064 1.982 2.176 1.6 to 2.4
+max_ns          134.1 129.2 143.0 140.4 130.1 144.1 133.8 127.6 141.5 129 or more
+oneshot_ns      245.3 241.6 267.3 260.1 272.7 298.8 213.4 206.5 232.3 300 or less
+idd_off_na      0.21  0.46  0.24  0.50  0.49  0.24  0.22  0.43  0.36
+=============== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+
+benches/tmrcycles.sp runs five 20 us cycles at code 27 and Vin 100 mV
+with ulb_bias, ulb_seq, ulb_dly, the switches, the comparator and the
+damper as in the converter, and fixed code and legs in place of the
+controller. act comes from ulb_seq and pon from the on-latch. The cycle
+ends at the pon fall, because toff clears itself through the on-latch
+within a few hundred picoseconds, and the bench fails any cycle in which
+pon ends without a trip. The figures below come from ``signoff sim
+build/scratch/tmr/tmr.toml tmrcycles --corner tt,ss_cold,ss_hot,ff_hot
+-j 2``, run on 2026-12-22.
+
+The pon width of each cycle is given below in ns, with the spread over the
+five cycles and the timer supply with act low between cycles 4 and 5.
+
+======= ======= ======= ======= ======= ======= ========= =======
+Corner  Cycle 1 Cycle 2 Cycle 3 Cycle 4 Cycle 5 Spread    Idle nA
+======= ======= ======= ======= ======= ======= ========= =======
+tt      62.14   62.00   62.25   61.97   62.00   0.28      0.30
+ss_cold 62.56   61.91   61.91   61.98   61.90   0.66      0.21
+ss_hot  65.70   65.26   65.23   65.28   65.20   0.50      0.54
+ff_hot  64.17   64.15   64.18   64.18   64.00   0.18      0.64
+======= ======= ======= ======= ======= ======= ========= =======
+
+benches/conv20.sp was also run with the reworked timer at tt and ss_cold
+(``signoff sim build/scratch/tmr/tmr.toml conv20 --corner tt,ss_cold
+-j 2``, 2026-12-22). Both locked at cycle 9 and then tracked between
+codes 2 and 3. After lock the turn-off current stayed within -0.17 to
++0.23 mA at tt and -0.32 to +0.03 mA at ss_cold, and the dead-time error
+within 0.19 to 0.21 ns and 0.88 to 0.91 ns. The other converter benches and
+the other corners were not run.
 
 2.4 Open items
 --------------
 
-The following targets are not met in this cut:
+The following rows are not met on the schematic:
 
-- The offset is 5.9 ns at tt and 9.0 ns at ss_cold, above 3 ns to 5 ns.
-- The average step is 27% high at ss_cold and 21% low at ff_hot. The
-  threshold resistor and the ramp capacitor move together by about 19%
-  at these corners, and the comparator delay grows with the input
-  common-mode level.
-- At ff_hot, code 32 is only 1.0 ns longer than code 31. The threshold
-  step from 31 to 32 is about 0.6 of the average step there.
-- At tt, code 63 gives 131.3 ns, 0.6 ns short of 126 ns plus the offset.
-  At ff_hot it gives 103.3 ns.
-- The one-shot is 303 ns at ss_cold, just over 300 ns.
+- The code-0 on-time is 5.53 ns at ss_cold and 5.08 ns at ss, 1.6 V,
+  70 C, above 5 ns, and 2.70 ns at ff, 2.0 V, 0 C, below 3 ns. At
+  1.6 V the input pair's tail sits about 1.1 V above VSS, which leaves
+  less than 0.5 V across the boost resistor, so the comparator is slowest
+  there. Raising the pedestal moves the fast corners much more than ss at
+  1.6 V, so the 2.8 ns spread cannot be centred in the 2 ns window. An lvt
+  input pair had no headroom over the NMOS mirror at codes near 0, a pair
+  of W 4 um brought back the kick at pon, and a weaker second-stage load
+  and positive feedback in the mirror gained at most 0.15 ns at ss_cold
+  (scratch transients, 2026-12-22).
+- Code 63 gives 127.6 ns at ff, 2.0 V, 0 C, 1.4 ns short of 129 ns,
+  because the step follows the diffusion's temperature coefficient
+  (1.98 ns at 0 C) and the offset is lowest there.
 
-Mismatch was not simulated for either block.
+The one-shot is met everywhere, but at ss, 1.6 V, 70 C it is 298.8 ns,
+within 1.2 ns of its limit.
+
+The timer supply averaged over a cycle at code 27 is 219 nA at tt and
+305 nA at ff_hot, against 84 nA for the first cut. Most of it is the 20 nA
+unit current, which the length of the diffusion resistor sets, the 1 uA
+standby tail and the boost. Mismatch was not simulated, and of the
+converter benches only conv20 at tt and ss_cold has been run.

@@ -19,3 +19,11 @@ every cycle at all three corners in the converter runs, stays in the
 product for now, and its block rows stay in signoff/pending. The rework was
 not run again in the converter, and it needs a multi-cycle timer bench
 before it can replace the first cut.
+
+The second rework (n+ diffusion threshold, gate-oxide ramp, unit-cell DAC,
+rail ties while en is low) was run in benches/tmrcycles.sp, five
+consecutive cycles with act from ulb_seq and pon from the on-latch, and
+fired on the trip in every cycle at tt, ss_cold, ss_hot and ff_hot, with
+a spread of at most 0.66 ns over the five cycles (``signoff sim
+build/scratch/tmr/tmr.toml tmrcycles --corner tt,ss_cold,ss_hot,ff_hot
+-j 2``, schematic, 2026-12-22).
