@@ -69,7 +69,7 @@ C {sky130_stdcells/inv_1.sym} 700 1540 0 0 {name=XD1 VGND=VSS VNB=VSS VPB=VDD VP
 C {lab_pin.sym} 660 1540 0 0 {name=l38 lab=cmp_valid}
 C {lab_pin.sym} 740 1540 0 1 {name=l39 lab=cvb}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 700 1760 0 0 {name=XN1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 660 1760 0 0 {name=l40 lab=non}
+C {lab_pin.sym} 660 1760 0 0 {name=l40 lab=non_g}
 C {lab_pin.sym} 740 1760 0 1 {name=l41 lab=nd1}
 T {NON held about 1.3 ns past its fall at tt, until clear has reset cmp_valid} 850 1750 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 700 1980 0 0 {name=XN2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
@@ -79,11 +79,11 @@ C {sky130_stdcells/clkdlybuf4s50_1.sym} 1400 0 0 0 {name=XN3 VGND=VSS VNB=VSS VP
 C {lab_pin.sym} 1360 0 0 0 {name=l44 lab=nd2}
 C {lab_pin.sym} 1440 0 0 1 {name=l45 lab=nd3}
 C {sky130_stdcells/nor3_1.sym} 1400 220 0 0 {name=XD2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1340 180 0 0 {name=l46 lab=non}
+C {lab_pin.sym} 1340 180 0 0 {name=l46 lab=non_g}
 C {lab_pin.sym} 1340 220 0 0 {name=l47 lab=nd4}
 C {lab_pin.sym} 1340 260 0 0 {name=l48 lab=cvb}
 C {lab_pin.sym} 1460 220 0 1 {name=l49 lab=damp}
-T {damper on from the decision to the next NON, with no runt at the NON fall} 1550 210 0 0 0.2 0.2 {}
+T {damper on from the decision to the next gated NON, so it stays on while run is low} 1550 210 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 1400 440 0 0 {name=XE1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1340 420 0 0 {name=l50 lab=runb}
 C {lab_pin.sym} 1340 460 0 0 {name=l51 lab=damp}
