@@ -8,9 +8,9 @@ RTL     := rtl/ulb_pkg.sv rtl/ulb_ctrl.sv rtl/ulb_ctrl_cosim.sv
 XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc
 PYTHON  ?= python3
 
-.PHONY: all netlist ctrl rtl-test test signoff reference crossings clean
+.PHONY: all netlist layout ctrl rtl-test test signoff reference crossings clean
 
-all: netlist ctrl
+all: netlist layout ctrl
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -22,6 +22,19 @@ build/netlist/%.spice: cells/%.sch cells/%.sym cells/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Drawn ulb_dly from its Magic script
+# ----------------------------------------------------------------------------
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ulb_dly.mag
+
+build/layout/ulb_dly.mag: layout/ulb_dly.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< < /dev/null
+	@test -s $@
 
 # ----------------------------------------------------------------------------
 # Controller for d_cosim

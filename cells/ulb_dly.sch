@@ -4,89 +4,90 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 T {input diode, long for matching, stays under 0.8 V for the bias output} 150 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MB2 W=20 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 190 0 1 {name=l5 lab=b2}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MB2 W=9.4 L=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 190 0 1 {name=l5 lab=b3}
 C {lab_pin.sym} -20 220 0 0 {name=l6 lab=ib}
-C {lab_pin.sym} 20 250 0 1 {name=l7 lab=b3}
+C {lab_pin.sym} 20 250 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 220 0 1 {name=l8 lab=VSS}
-T {times 20, only inside the active window} 150 210 0 0 0.2 0.2 {}
+T {about 2 uA, inside the active window only. Shorter than MB1, because a larger MB2 kicks ib at each window start and ib recovers slowly on 100 nA} 150 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MB3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 410 0 1 {name=l9 lab=b3}
+C {lab_pin.sym} 20 410 0 1 {name=l9 lab=b2}
 C {lab_pin.sym} -20 440 0 0 {name=l10 lab=en}
-C {lab_pin.sym} 20 470 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 20 470 0 1 {name=l11 lab=b3}
 C {lab_pin.sym} 20 440 0 1 {name=l12 lab=VSS}
-T {enable} 150 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MB4 W=8 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {enable on the drain side, so that the source of MB2 never moves} 150 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MB4 W=16 L=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l13 lab=b2}
 C {lab_pin.sym} -20 660 0 0 {name=l14 lab=b2}
 C {lab_pin.sym} 20 630 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 20 660 0 1 {name=l16 lab=VDD}
 T {fold, wide so that it and the leg diode fit in 1.6 V at ss_cold} 150 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MB5 W=8 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MB5 W=32 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 910 0 1 {name=l17 lab=vb}
 C {lab_pin.sym} -20 880 0 0 {name=l18 lab=b2}
 C {lab_pin.sym} 20 850 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 20 880 0 1 {name=l20 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MB6 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {times 2, about 4.4 uA into the leg diode} 150 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MB6 W=0.8 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l21 lab=vb}
 C {lab_pin.sym} -20 1100 0 0 {name=l22 lab=vb}
 C {lab_pin.sym} 20 1130 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 1100 0 1 {name=l24 lab=VSS}
-T {2 uA diode sets the leg bias, long for matching} 150 1090 0 0 0.2 0.2 {}
+T {leg diode, one unit of the leg row} 150 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1320 0 0 {name=CB1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1290 0 0 {name=l25 lab=vb}
 C {lab_pin.sym} 0 1350 0 0 {name=l26 lab=VSS}
 T {holds vb against the kick of the leg sources} 150 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=MPRE W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1540 0 0 {name=MPRE W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l27 lab=x}
-C {lab_pin.sym} -20 1540 0 0 {name=l28 lab=noff}
+C {lab_pin.sym} -20 1540 0 0 {name=l28 lab=noffd}
 C {lab_pin.sym} 20 1510 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 20 1540 0 1 {name=l30 lab=VDD}
-T {precharge while MN is on} 150 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MC0 W=3.4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {precharge while MN is on. It turns off two gate delays after noff and is wide, so that it supplies the charge that the legs draw from x as w falls. High threshold, because it holds off VDD across x through every idle period.} 150 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MC0[7:0] W=0.8 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 1 {name=l31 lab=x}
 C {lab_pin.sym} -20 1760 0 0 {name=l32 lab=vb}
 C {lab_pin.sym} 20 1790 0 1 {name=l33 lab=w}
 C {lab_pin.sym} 20 1760 0 1 {name=l34 lab=VSS}
-T {M0, always on, longest delay for 20 mV against the 35 fF of the legs and the trip gate} 150 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1980 0 0 {name=MC1 W=6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {M0, eight units, always on, longest delay for 20 mV. The unit is long and narrow: the area sets the match to MB6, the width the load on x, and L the channel charge that each leg dumps on x at the start.} 150 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1980 0 0 {name=MC1[3:0] W=0.8 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1950 0 1 {name=l35 lab=x}
 C {lab_pin.sym} -20 1980 0 0 {name=l36 lab=vb}
 C {lab_pin.sym} 20 2010 0 1 {name=l37 lab=y1}
 C {lab_pin.sym} 20 1980 0 1 {name=l38 lab=VSS}
-T {seven equal legs} 150 1970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MC2 W=6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {seven legs of four units each} 150 1970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MC2[3:0] W=0.8 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l39 lab=x}
 C {lab_pin.sym} 680 0 0 0 {name=l40 lab=vb}
 C {lab_pin.sym} 720 30 0 1 {name=l41 lab=y2}
 C {lab_pin.sym} 720 0 0 1 {name=l42 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 220 0 0 {name=MC3 W=6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 220 0 0 {name=MC3[3:0] W=0.8 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 190 0 1 {name=l43 lab=x}
 C {lab_pin.sym} 680 220 0 0 {name=l44 lab=vb}
 C {lab_pin.sym} 720 250 0 1 {name=l45 lab=y3}
 C {lab_pin.sym} 720 220 0 1 {name=l46 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 440 0 0 {name=MC4 W=6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 440 0 0 {name=MC4[3:0] W=0.8 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 410 0 1 {name=l47 lab=x}
 C {lab_pin.sym} 680 440 0 0 {name=l48 lab=vb}
 C {lab_pin.sym} 720 470 0 1 {name=l49 lab=y4}
 C {lab_pin.sym} 720 440 0 1 {name=l50 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 660 0 0 {name=MC5 W=6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 660 0 0 {name=MC5[3:0] W=0.8 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 630 0 1 {name=l51 lab=x}
 C {lab_pin.sym} 680 660 0 0 {name=l52 lab=vb}
 C {lab_pin.sym} 720 690 0 1 {name=l53 lab=y5}
 C {lab_pin.sym} 720 660 0 1 {name=l54 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 880 0 0 {name=MC6 W=6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 880 0 0 {name=MC6[3:0] W=0.8 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 850 0 1 {name=l55 lab=x}
 C {lab_pin.sym} 680 880 0 0 {name=l56 lab=vb}
 C {lab_pin.sym} 720 910 0 1 {name=l57 lab=y6}
 C {lab_pin.sym} 720 880 0 1 {name=l58 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1100 0 0 {name=MC7 W=6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1100 0 0 {name=MC7[3:0] W=0.8 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1070 0 1 {name=l59 lab=x}
 C {lab_pin.sym} 680 1100 0 0 {name=l60 lab=vb}
 C {lab_pin.sym} 720 1130 0 1 {name=l61 lab=y7}
@@ -184,14 +185,30 @@ C {sky130_stdcells/inv_4.sym} 2100 1100 0 0 {name=XD2 VGND=VSS VNB=VSS VPB=VDD V
 C {lab_pin.sym} 2060 1100 0 0 {name=l126 lab=pon}
 C {lab_pin.sym} 2140 1100 0 1 {name=l127 lab=pdrv}
 T {first pFET driver stage} 2250 1090 0 0 0.2 0.2 {}
-C {capa.sym} 2100 1320 0 0 {name=Cw1 value=3f m=1}
-C {lab_pin.sym} 2100 1290 0 0 {name=l128 lab=x}
-C {lab_pin.sym} 2100 1350 0 0 {name=l129 lab=VSS}
-T {wire load estimate} 2250 1310 0 0 0.2 0.2 {}
-C {capa.sym} 2100 1540 0 0 {name=Cw2 value=5f m=1}
-C {lab_pin.sym} 2100 1510 0 0 {name=l130 lab=pon}
-C {lab_pin.sym} 2100 1570 0 0 {name=l131 lab=VSS}
-T {wire load estimate, to the timer} 2250 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MTP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 30 0 1 {name=l132 lab=b2}
+C {lab_pin.sym} 2780 0 0 0 {name=l133 lab=en}
+C {lab_pin.sym} 2820 -30 0 1 {name=l134 lab=VDD}
+C {lab_pin.sym} 2820 0 0 1 {name=l135 lab=VDD}
+T {off-state ties, so that no bias node or gate floats while en is low} 2950 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 220 0 0 {name=MTB W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 190 0 1 {name=l136 lab=vb}
+C {lab_pin.sym} 2780 220 0 0 {name=l137 lab=enb}
+C {lab_pin.sym} 2820 250 0 1 {name=l138 lab=VSS}
+C {lab_pin.sym} 2820 220 0 1 {name=l139 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 440 0 0 {name=MTX W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 410 0 1 {name=l140 lab=x}
+C {lab_pin.sym} 2780 440 0 0 {name=l141 lab=enb}
+C {lab_pin.sym} 2820 470 0 1 {name=l142 lab=VSS}
+C {lab_pin.sym} 2820 440 0 1 {name=l143 lab=VSS}
+T {noffd is always high while en is low, so MTX never fights MPRE} 2950 430 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2800 880 0 0 {name=XR5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2760 880 0 0 {name=l146 lab=nong}
+C {lab_pin.sym} 2840 880 0 1 {name=l147 lab=noffd}
+T {delayed noff for the precharge} 2950 870 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2800 660 0 0 {name=XE1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2760 660 0 0 {name=l144 lab=en}
+C {lab_pin.sym} 2840 660 0 1 {name=l145 lab=enb}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=noff}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=sw6}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=sw5}
