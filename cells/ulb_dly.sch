@@ -50,12 +50,12 @@ C {lab_pin.sym} -20 1540 0 0 {name=l28 lab=noffd}
 C {lab_pin.sym} 20 1510 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 20 1540 0 1 {name=l30 lab=VDD}
 T {precharge while MN is on. It turns off two gate delays after noff and is wide, so that it supplies the charge that the legs draw from x as w falls. High threshold, because it holds off VDD across x through every idle period.} 150 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MC0[7:0] W=0.8 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MC0[3:0] W=0.8 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 1 {name=l31 lab=x}
 C {lab_pin.sym} -20 1760 0 0 {name=l32 lab=vb}
 C {lab_pin.sym} 20 1790 0 1 {name=l33 lab=w}
 C {lab_pin.sym} 20 1760 0 1 {name=l34 lab=VSS}
-T {M0, eight units, always on, longest delay for 20 mV. The unit is long and narrow: the area sets the match to MB6, the width the load on x, and L the channel charge that each leg dumps on x at the start.} 150 1750 0 0 0.2 0.2 {}
+T {M0, four units, always on, longest delay for 20 mV. Half the first count, so that the 20 mV dead time stays late enough once MN turns off later. The unit is long and narrow: the area sets the match to MB6, the width the load on x, and L the channel charge that each leg dumps on x at the start.} 150 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1980 0 0 {name=MC1[3:0] W=0.8 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1950 0 1 {name=l35 lab=x}
 C {lab_pin.sym} -20 1980 0 0 {name=l36 lab=vb}

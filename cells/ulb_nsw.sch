@@ -33,7 +33,13 @@ C {lab_pin.sym} 20 880 0 1 {name=l20 lab=VSS}
 T {taper of about 5 per stage} 150 870 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 400 440 0 0 {name=XDLY VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 360 440 0 0 {name=l41 lab=a}
-C {lab_pin.sym} 440 440 0 1 {name=l42 lab=ad}
+C {lab_pin.sym} 440 440 0 1 {name=l42 lab=ad1}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 400 520 0 0 {name=XDLY2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 360 520 0 0 {name=l43 lab=ad1}
+C {lab_pin.sym} 440 520 0 1 {name=l44 lab=ad2}
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 400 600 0 0 {name=XDLY3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 360 600 0 0 {name=l45 lab=ad2}
+C {lab_pin.sym} 440 600 0 1 {name=l46 lab=ad}
 T {MN turns off this much later than noff starts the dead time, so the pFET path can reach LX early at 150 mV} 520 430 0 0 0.2 0.2 {}
 T {clkdlybuf4s50, because the hvt pfet in dlygate4sd3_1 leaks 1.6 uA at ss 2.0 V 70 C} 520 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MP1 W=7 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

@@ -81,7 +81,7 @@ MB2         W 9.4, L 4, nf 2         about 2 uA, shorter than MB1 to keep the
                                      gate load on ib small
 MB4, MB5    W 16 and 32, L 4         PMOS fold, one to two
 MB6         one unit                 leg diode, about 4.4 uA
-M0          eight units              always on, sets the 20 mV delay
+M0          four units               always on, sets the 20 mV delay
 MC1 to MC7  four units each          legs, switched in the source by MS1 to
                                      MS7 (W 2, L 0.15)
 MSW         W 10, L 0.15             starts the delay with noff
@@ -103,8 +103,9 @@ of a cycle cannot set the latch.
 
 layout/ulb_dly.tcl draws the block in Magic from the kit's device
 generators and sky130_fd_sc_hd cells, and writes build/layout/ulb_dly.mag.
-The 39 units (M0, the legs, the diode and a dummy at each end) stand in one
-row, turned by 90 degrees so that the row is 74 um long. Each leg has two
+The 39 units (M0, the legs, the diode, a dummy at each end and one on
+either side of each M0 pair) stand in one row, turned by 90 degrees so that
+the row is 74 um long. Each leg has two
 units on each side of the diode in mirrored order, so that every leg and M0
 share the centroid of the diode. x runs on metal2 straight over the
 drains. All other nets reach the switches, the mirror and the logic through

@@ -206,7 +206,7 @@ set unitcell [instance list celldef unit]
 select cell unit
 delete
 
-set order {d 1 2 3 4 5 6 7 1 2 3 4 5 6 7 0 0 0 0 b 0 0 0 0 7 6 5 4 3 2 1 7 6 5 4 3 2 1 d}
+set order {d 1 2 3 4 5 6 7 1 2 3 4 5 6 7 d 0 0 d b d 0 0 d 7 6 5 4 3 2 1 7 6 5 4 3 2 1 d}
 set pitch 1.9
 set x0 10.0
 set ytop [expr {$row1 + 3.435}]
