@@ -8,7 +8,7 @@ RTL     := rtl/ulb_pkg.sv rtl/ulb_ctrl.sv rtl/ulb_ctrl_cosim.sv
 XSCHEM  := xschem -n -s -q -x --rcfile cells/xschemrc
 PYTHON  ?= python3
 
-.PHONY: all netlist layout ctrl rtl-test test signoff reference crossings clean
+.PHONY: all netlist layout timer-schematic ctrl rtl-test test signoff reference crossings clean
 
 all: netlist layout ctrl
 
@@ -22,6 +22,14 @@ build/netlist/%.spice: cells/%.sch cells/%.sym cells/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# The timer schematic has 63 repeated DAC cells and is written by a script
+TIMER := units_diode=10 rth_l=820 ramp_units=12 cr_w=2.3 cr_l=2.15 pair_w=2.0 \
+         pair_l=0.3 kick_w=12.0 cth=5.0 boost_l=40 stand_l=900 ped_l=1.0 \
+         mpl_w=0.42 mpl_l=4 mn2_w=1
+
+timer-schematic: tools/ulb_tmr_sch.py
+	$(PYTHON) tools/ulb_tmr_sch.py cells/ulb_tmr.sch $(TIMER)
 
 # ----------------------------------------------------------------------------
 # Drawn ulb_dly from its Magic script
