@@ -42,11 +42,12 @@ C {lab_pin.sym} 360 600 0 0 {name=l45 lab=ad2}
 C {lab_pin.sym} 440 600 0 1 {name=l46 lab=ad}
 T {MN turns off this much later than noff starts the dead time, so the pFET path can reach LX early at 150 mV} 520 430 0 0 0.2 0.2 {}
 T {clkdlybuf4s50, because the hvt pfet in dlygate4sd3_1 leaks 1.6 uA at ss 2.0 V 70 C} 520 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MP1 W=7 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1100 0 0 {name=MP1 W=7 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 1 {name=l21 lab=b}
 C {lab_pin.sym} -20 1100 0 0 {name=l22 lab=ad}
 C {lab_pin.sym} 20 1070 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 20 1100 0 1 {name=l24 lab=VDD}
+T {hvt because pfet_01v8 at L 0.15 leaks 0.18 uA here at ff_hot. Only the MN turn-on edge slows} 150 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=MN2 W=14 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1290 0 1 {name=l25 lab=c}
 C {lab_pin.sym} -20 1320 0 0 {name=l26 lab=b}

@@ -10,11 +10,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pdrv}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 T {sized by the MP gate taper} 150 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MP1 W=14 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 220 0 0 {name=MP1 W=20 L=0.15 nf=2 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 250 0 1 {name=l5 lab=p1}
 C {lab_pin.sym} -20 220 0 0 {name=l6 lab=pdrv}
 C {lab_pin.sym} 20 190 0 1 {name=l7 lab=VOUT}
 C {lab_pin.sym} 20 220 0 1 {name=l8 lab=VOUT}
+T {hvt because pfet_01v8 at L 0.15 leaks 0.36 uA here at ff_hot. W 20 gives the drive of a plain W 14} 150 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MN2 W=30 L=0.15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l9 lab=pg}
 C {lab_pin.sym} -20 440 0 0 {name=l10 lab=p1}

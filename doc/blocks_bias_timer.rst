@@ -321,15 +321,26 @@ The following rows are not met on the schematic:
   70 C, above 5 ns, and 2.70 ns at ff, 2.0 V, 0 C, below 3 ns. At
   1.6 V the input pair's tail sits about 1.1 V above VSS, which leaves
   less than 0.5 V across the boost resistor, so the comparator is slowest
-  there. Raising the pedestal moves the fast corners much more than ss at
-  1.6 V, so the 2.8 ns spread cannot be centred in the 2 ns window. An lvt
-  input pair had no headroom over the NMOS mirror at codes near 0, a pair
-  of W 4 um brought back the kick at pon, and a weaker second-stage load
-  and positive feedback in the mirror gained at most 0.15 ns at ss_cold
-  (scratch transients, 2026-12-22).
+  there. A probe at code 0 showed the ramp crossing the threshold 1.9 ns
+  after pon at both extremes. From the crossing to the fall of o2 took
+  3.0 ns at ss, 1.6 V, 0 C and 0.7 ns at ff, 2.0 V, 0 C, because o1 must
+  climb from VSS to the trip point of the lvt second stage on the current
+  of the pair. Raising the pedestal moves the fast corners much more than
+  ss at 1.6 V, so the 2.8 ns spread cannot be centred in the 2 ns window.
+  Scratch runs on 2026-12-22 tried an lvt pair, wider and shorter pairs, a
+  larger boost, a boost mirrored from the bias, a later release of the
+  ramp or of o1, an offset current into o1, charge injected into the ramp,
+  a weaker second-stage load and positive feedback in the mirror. The
+  smallest spread that kept step01_ns at 1.6 ns or more was 2.64 ns. The
+  runs and their figures are kept in the failure notes
+  16_timer_comparator_headroom.rst and 17_timer_offset_third.rst.
 - Code 63 gives 127.6 ns at ff, 2.0 V, 0 C, 1.4 ns short of 129 ns,
   because the step follows the diffusion's temperature coefficient
-  (1.98 ns at 0 C) and the offset is lowest there.
+  (1.98 ns at 0 C) and the offset is lowest there. A threshold resistor of
+  2 x 830 um met the row (129.1 ns) but raised step12_ns at ff_hot to
+  2.41 ns, so it was not kept. At 70 C step12_ns exceeds the average step
+  by 0.15 ns to 0.25 ns, and that excess must come down before the step can
+  be trimmed up.
 
 The one-shot is met everywhere, but at ss, 1.6 V, 70 C it is 298.8 ns,
 within 1.2 ns of its limit.

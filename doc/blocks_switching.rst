@@ -20,21 +20,31 @@ VOUT, so the gate swings exactly to the source.
 While the converter is disabled, and in the idle part of every cycle, each
 gate of both switches and of their drivers sits at a rail (ng at PGND, the
 MP gate at VOUT), so neither block has a floating node. What they draw is
-mostly the off-state leakage of the wide driver devices, which grows
-steeply with temperature. The table below gives the current into each
-supply pin with EN low, averaged over one clock period, from a scratch copy
-of the disabled-current testbench with one ammeter per block (``signoff sim
-build/scratch/bias/bias.toml split --corner CORNER``, 2026-12-22).
+the off-state leakage of the driver devices, which grows steeply with
+temperature. A pfet_01v8 at the minimum length of 0.15 um leaks about
+26 nA/um when off at ff, 2.0 V and 70 C, against under 0.01 nA/um for the
+pfet_01v8_hvt and 0.05 nA/um for the nfet_01v8. Every pFET of the two
+blocks that is off in idle is therefore a pfet_01v8_hvt. This includes
+XMP1 of ulb_psw, which pulls p1 up for the MP turn-on and is 20 um wide to
+match the drive of a 14 um pfet_01v8, so the dead time is unchanged within
+0.04 ns.
 
-=================== ======== ======== =========
-Condition           ulb_nsw  ulb_psw  whole IP
-=================== ======== ======== =========
-tt                  0.8 nA   1.8 nA   11.7 nA
-tt, 2.0 V, 70 C     15.1 nA  31.2 nA  67.6 nA
-ss_hot              1.1 nA   2.6 nA   15.5 nA
-ff, 2.0 V, 37 C     42 nA    85 nA    152 nA
-ff_hot              183 nA   368 nA   630 nA
-=================== ======== ======== =========
+The table below gives the current with EN low, averaged over one clock
+period, as the sum of the device drain currents from the supply in each
+block. It comes from a scratch copy of the disabled-current testbench with
+the cells of commit b75e36b and the new XMP1 of both blocks (``signoff sim
+build/scratch/leak/leak_h3a.toml leakdev --corner CORNER``, with ``--at
+temp=37`` for the row at 37 C, 2026-12-22).
+
+=================== ========= ========= =========
+Condition           ulb_nsw   ulb_psw   whole IP
+=================== ========= ========= =========
+tt                  0.02 nA   0.04 nA   1.4 nA
+ss_cold             0.01 nA   0.00 nA   0.5 nA
+ss_hot              0.05 nA   0.23 nA   2.6 nA
+ff, 2.0 V, 37 C     0.04 nA   0.38 nA   8.3 nA
+ff_hot              0.43 nA   3.6 nA    31.8 nA
+=================== ========= ========= =========
 
 2. Dead-time element
 ====================
