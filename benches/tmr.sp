@@ -3,17 +3,18 @@ ulb_tmr on-time bench
 * tmr.sp  on-time, step, one-shot and supply current of ulb_tmr
 * ============================================================================
 
-* The bias starts 10 us ahead of en, because ulb_bias still creeps for some
-* microseconds after its own enable.
-.param code=0 ben=1 ten=1 tgrid=11u
-.param t0=10u enw=1.5u ponw=400n per=20u
+* Six timer cycles 20 us apart, one code each, with the code set 2 us before
+* pon as the controller does. The supply current is taken over the last
+* cycle, at code 63. The bias starts 10 us ahead of the first en, because
+* ulb_bias still creeps for some microseconds after its enable.
+.param ben=1 ten=1
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
 Vdd   vdd   0  {vdd}
 Vddt  vddt  0  {vdd}
-Vben  ben   0  pwl(0 0 0.1u 0 {0.1u + 1n} {ben * vdd} 53u {ben * vdd} {53u + 1n} 0)
+Vben  ben   0  pwl(0 0 0.1u 0 {0.1u + 1n} {ben * vdd})
 
 xbias ben bready ibd ib vdd 0  ulb_bias
 xmd   ibd   ibd  0    0    sky130_fd_pr__nfet_01v8  W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -21,17 +22,18 @@ xmd   ibd   ibd  0    0    sky130_fd_pr__nfet_01v8  W=1 L=1 nf=1 ad=0.29 as=0.29
 * ----------------------------------------------------------------------------
 * Timer inputs from kit inverters
 * ----------------------------------------------------------------------------
-Venb  enb   0  pulse({vdd} {vdd * (1 - ten)} {t0} 0.1n 0.1n {enw} {per})
+Venb  enb   0  pwl(0 {vdd} 10u {vdd} 10.0001u {vdd*(1-ten)} 11.5u {vdd*(1-ten)} 11.5001u {vdd} 30u {vdd} 30.0001u {vdd*(1-ten)} 31.5u {vdd*(1-ten)} 31.5001u {vdd} 50u {vdd} 50.0001u {vdd*(1-ten)} 51.5u {vdd*(1-ten)} 51.5001u {vdd} 70u {vdd} 70.0001u {vdd*(1-ten)} 71.5u {vdd*(1-ten)} 71.5001u {vdd} 90u {vdd} 90.0001u {vdd*(1-ten)} 91.5u {vdd*(1-ten)} 91.5001u {vdd} 110u {vdd} 110.0001u {vdd*(1-ten)} 111.5u {vdd*(1-ten)} 111.5001u {vdd})
 xen   enb 0 0 vdd vdd en  sky130_fd_sc_hd__inv_2
-Vponb ponb  0  pulse({vdd} 0 {t0 + 1u} 0.1n 0.1n {ponw} {per})
+Vponb ponb  0  pwl(0 {vdd} 11u {vdd} 11.0001u 0 11.4u 0 11.4001u {vdd} 31u {vdd} 31.0001u 0 31.4u 0 31.4001u {vdd} 51u {vdd} 51.0001u 0 51.4u 0 51.4001u {vdd} 71u {vdd} 71.0001u 0 71.4u 0 71.4001u {vdd} 91u {vdd} 91.0001u 0 91.4u 0 91.4001u {vdd} 111u {vdd} 111.0001u 0 111.4u 0 111.4001u {vdd})
 xpon  ponb 0 0 vdd vdd pon  sky130_fd_sc_hd__inv_2
 
-Vc0   c0b   0  {vdd * (1 - (code - 2 * floor(code / 2)))}
-Vc1   c1b   0  {vdd * (1 - (floor(code / 2) - 2 * floor(code / 4)))}
-Vc2   c2b   0  {vdd * (1 - (floor(code / 4) - 2 * floor(code / 8)))}
-Vc3   c3b   0  {vdd * (1 - (floor(code / 8) - 2 * floor(code / 16)))}
-Vc4   c4b   0  {vdd * (1 - (floor(code / 16) - 2 * floor(code / 32)))}
-Vc5   c5b   0  {vdd * (1 - floor(code / 32))}
+* codes 0, 1, 2, 31, 32 and 63, inverted
+Vc0   c0b   0  pwl(0 {vdd*1} 29u {vdd*1} 29.001u {vdd*0} 49u {vdd*0} 49.001u {vdd*1} 69u {vdd*1} 69.001u {vdd*0} 89u {vdd*0} 89.001u {vdd*1} 109u {vdd*1} 109.001u {vdd*0})
+Vc1   c1b   0  pwl(0 {vdd*1} 49u {vdd*1} 49.001u {vdd*0} 89u {vdd*0} 89.001u {vdd*1} 109u {vdd*1} 109.001u {vdd*0})
+Vc2   c2b   0  pwl(0 {vdd*1} 69u {vdd*1} 69.001u {vdd*0} 89u {vdd*0} 89.001u {vdd*1} 109u {vdd*1} 109.001u {vdd*0})
+Vc3   c3b   0  pwl(0 {vdd*1} 69u {vdd*1} 69.001u {vdd*0} 89u {vdd*0} 89.001u {vdd*1} 109u {vdd*1} 109.001u {vdd*0})
+Vc4   c4b   0  pwl(0 {vdd*1} 69u {vdd*1} 69.001u {vdd*0} 89u {vdd*0} 89.001u {vdd*1} 109u {vdd*1} 109.001u {vdd*0})
+Vc5   c5b   0  pwl(0 {vdd*1} 89u {vdd*1} 89.001u {vdd*0})
 xc0   c0b 0 0 vdd vdd code0  sky130_fd_sc_hd__inv_1
 xc1   c1b 0 0 vdd vdd code1  sky130_fd_sc_hd__inv_1
 xc2   c2b 0 0 vdd vdd code2  sky130_fd_sc_hd__inv_1
@@ -44,12 +46,13 @@ xload toff 0 0 vdd vdd toffb  sky130_fd_sc_hd__inv_2
 Cw    toff  0  3f
 
 * ----------------------------------------------------------------------------
-* Time grid
+* Time step
 * ----------------------------------------------------------------------------
-* The repeating corners force a point every 0.5 ns from tgrid to the end of
-* the run, because ngspice steps over the self-timed trip without them.
-Vgrid grid  0  pwl(0 0 0.25n 1m 0.5n 0) td={tgrid} r=0
-Rgrid grid  0  1meg
+* A sine on a capacitor holds the step near 0.1 ns from pon to toff,
+* because ngspice steps over the self-timed trip without it. It sets no
+* breakpoints, which would cost about five points a nanosecond.
+bstep step  0  v = v(pon)/v(vdd) * (1 - v(toff)/v(vdd)) * sin(6.28318531*time/3n)
+cstep step  0  1p
 
 .option method=gear
 
@@ -58,32 +61,27 @@ Rgrid grid  0  1meg
 * ----------------------------------------------------------------------------
 .control
 save v(pon) v(toff) v(vdd) i(Vddt)
-let ontime = vector(7)
-compose codes values 0 1 2 31 32 63 0
-let k = 0
+tran 20p 130u 0 200n
+rusage tranpoints
+let ontime = vector(6)
 let failed = 0
-while k lt 7
-  let c = codes[k]
-  alterparam code = $&c
-  if k = 6
-    alterparam ben = 0
-    alterparam ten = 0
-  end
-  reset
-  tran 20p 11.42u 10.9u 20n
+let k = 0
+while k lt 6
   let tpon  = 0
   let ttoff = 0
-  meas tran tpon  when v(pon)=0.5*v(vdd) rise=1
-  meas tran ttoff when v(toff)=0.5*v(vdd) rise=1 from=11u
+  let from = 10.9u + k * 20u
+  let to = from + 0.5u
+  meas tran tpon  when v(pon)=0.5*v(vdd)  rise=1 from=$&from to=$&to
+  meas tran ttoff when v(toff)=0.5*v(vdd) rise=1 from=$&from to=$&to
   if ttoff le tpon
-    echo "ERROR: toff did not rise after pon for run $&k"
+    echo "ERROR: toff did not rise after pon in cycle $&k"
     let failed = 1
   end
   let ontime[k] = 1e9 * (ttoff - tpon)
   let k = k + 1
 end
 
-* A run without a toff edge would give a wrong step, so nothing is printed
+* A cycle without a toff edge would give a wrong step, so nothing is printed
 if failed = 0
   let offset_ns   = ontime[0]
   let step01_ns   = ontime[1] - ontime[0]
@@ -91,27 +89,33 @@ if failed = 0
   let step3132_ns = ontime[4] - ontime[3]
   let step_ns     = (ontime[5] - ontime[0]) / 63
   let max_ns      = ontime[5]
-  let oneshot_ns  = ontime[6]
-  print offset_ns step01_ns step12_ns step3132_ns step_ns max_ns oneshot_ns
+  print offset_ns step01_ns step12_ns step3132_ns step_ns max_ns
 end
 
-* ----------------------------------------------------------------------------
-* Timer supply over a 20 us cycle at code 27, then idle and disabled
-* ----------------------------------------------------------------------------
-alterparam code = 27
-alterparam ben = 1
-alterparam ten = 1
-alterparam enw = 1.1u
-alterparam ponw = 60n
-alterparam tgrid = 100u
-reset
-tran 1n 70u 0 200n
-meas tran qavg integ i(Vddt) from=29.9u to=49.9u
-meas tran ioff avg i(Vddt) from=38u to=49u
-meas tran idis avg i(Vddt) from=60u to=70u
+* supply over the last cycle and with en low
+meas tran qavg integ i(Vddt) from=109.9u to=129.9u
+meas tran ioff avg i(Vddt) from=120u to=129u
 let idd_avg_na = -1e9 * qavg / 20u
 let idd_off_na = -1e9 * ioff
+print idd_avg_na idd_off_na
+
+* one-shot with the bias and en off
+alterparam ben = 0
+alterparam ten = 0
+reset
+tran 20p 12u 0 200n
+let tpon  = 0
+let ttoff = 0
+meas tran tpon  when v(pon)=0.5*v(vdd)  rise=1
+meas tran ttoff when v(toff)=0.5*v(vdd) rise=1
+meas tran idis avg i(Vddt) from=5u to=10.9u
 let idd_dis_na = -1e9 * idis
-print idd_avg_na idd_off_na idd_dis_na
+print idd_dis_na
+if ttoff le tpon
+  echo "ERROR: toff did not rise after pon with the bias off"
+else
+  let oneshot_ns = 1e9 * (ttoff - tpon)
+  print oneshot_ns
+end
 .endc
 .end
