@@ -8,7 +8,12 @@ Power switches, dead time, comparator and timing glue
 MN is an nfet_01v8 of 2.4 mm in 480 fingers of 5 um, which gives about
 0.35 ohm at 1.6 V of gate drive. Its driver is a two-input NAND followed by
 three inverters with a taper of about five. The NAND takes NON after run
-gating and the sensed MP gate, so MN can only turn on while MP is off. The
+gating and the sensed MP gate, so MN can only turn on while MP is off.
+Three clkdlybuf4s50_1 cells between the NAND and the taper turn MN off
+about 1.2 ns (tt) after noff starts the dead time, so that the pFET path,
+whose fixed part on the extracted ulb_dly is about 1.1 ns, can close MP as
+LX arrives at 150 mV. The cells are gate delays, so they follow the pFET
+path over the corners. The
 last pull-up is a pfet_01v8_hvt to keep the off-state leakage low, and the
 last pull-down returns to PGND.
 

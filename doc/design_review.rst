@@ -77,3 +77,45 @@ S3    At 40 mV the code can settle in the shared       medium   The decoder is i
       20 mV group, where adaptive and fixed dead time           of code + 2, saturated, so only codes 0 to 5   code in the model (not built yet)
       are identical.                                            share the 20 mV setting.
 ===== ================================================ ======== ============================================== ==============================================
+
+3. Review of the first delivery
+===============================
+
+The first delivery was run again on a second machine of the same kind and
+read by reviewers, who found the cases below. Their status after the
+second delivery is given in the table, and every row that is still unmet
+is listed in signoff/pending with its best figure.
+
+===== ================================================ ======== ============================================== ==============================================
+Item  Failing case                                     Severity Fix or reason for none                         Covered by
+===== ================================================ ======== ============================================== ==============================================
+D1    A 16-cycle converter run took about 72,000       critical A sine on a capacitor forces fine steps only   points rows of eff100, conv20, conv150, modes
+      time points, 12.5 ms each on the slower                   in the dead time and while pon is high, with   and dtedge; the reference comparison in the
+      machine, and five runs hit their time-out.                no breakpoints, and a 200 ns maximum step      time-step document
+                                                                elsewhere: 20,000 to 28,000 points a run.
+D2    LX passed Vout by about 1 V in every locked      high     A delay of three cells in ulb_nsw turns MN     overshoot_100, overshoot_150 and overshoot_20
+      150 mV cycle, with MP closing late.                       off later than noff starts the dead time, and  at every corner, vds and vdg figures of the
+                                                                the decoder is re-centred on the extracted     converter benches
+                                                                delay element.
+D3    The dead-time bench read 0.36 ns away from       high     The bench holds the damper on until NON rises, dtedge against conv20 and conv150 (time-step
+      conv20 at ff_hot, and mismatch was run at tt              as the last decision does, loads LX with the   document section 3), the mismatch rows at tt,
+      only.                                                     comparator and damper, runs the codes each     ss_cold and ff_hot
+                                                                corner's converter tracks, and M0 and its
+                                                                diode are built from one unit.
+D4    Lock was defined from the turn-off current, so   medium-  Lock is the first cycle that runs with LOCK    tests/test_converter.py (a -0.95 mA cycle with
+      the current rows were circular.                  high     high; LOCK falling again fails the run.        LOCK high, LOCK dropping after lock), lock rows
+D5    ready rose during the start-up kick of the       medium   ready waits for the core current and a lag     bias_ready_margin and bias_ready_hold, 30
+      bias.                                                     comparison, then holds with hysteresis.        samples at every corner
+D6    pctrl left out the VOUT-fed pFET drivers and     medium   pctrl adds the current from VOUT other than    control_power; the controller's own power
+      the controller.                                           MP's drain current (pdrv_uw).                  comes with its synthesised netlist (not built)
+D7    The code-0 on-time put the 20 mV lock at code    medium   The timer was reworked twice more (gate-oxide  timer rows at every corner and crossing;
+      0 or 1 at ss_cold.                                        ramp, diffusion threshold, unit DAC cells).    the code log of conv20
+D8    The dead time had not been shown to converge     medium   Shown at 150 mV; at 20 mV the CI settings read conv20 and dtedge against the reference runs
+      in time step.                                             up to 0.9 ns early (pending).                  (time-step document)
+D9    Floating bias nodes drew crowbar current in      critical The cause was dlygate4sd3_1 in ulb_seq, which  idle_current (eff100), idle_disabled and
+      every idle period at ss, 2.0 V.                           leaks 1.6 uA at ss, 2.0 V, 70 C; replaced.     disabled_current (idis), every corner and over
+                                                                Every bias node is also tied to a rail when    supply and temperature
+                                                                its block is off.
+D10   A model-script fault is not a circuit fault.     medium   Not built in this delivery.                    (model bench not built)
+D11   The 40 mV lock code is not checked.              low      Not built in this delivery.                    (agree bench not built)
+===== ================================================ ======== ============================================== ==============================================

@@ -17,20 +17,21 @@ package ulb_pkg;
   // Thermometer code, one bit per delay leg switched on. Index 0 is the
   // 20 mV setting and also the fixed maximum dead time. The rows come from
   // the dead-time error against legs at 20, 60, 100 and 150 mV on the
-  // extracted delay element at the four corners: 150 mV (codes 38 to 48
-  // between corners) takes six legs, 100 mV (codes 24 to 31) four.
+  // extracted delay element at the four corners and from the codes that
+  // the converter tracks: 150 mV (codes 32 to 45 between corners) takes six
+  // legs, 100 mV (codes 20 to 28) four.
   function automatic logic [6:0] sw_decode(input logic [3:0] index);
     case (index)
       4'd0:    sw_decode = 7'b0000000;
       4'd1:    sw_decode = 7'b0000000;
       4'd2:    sw_decode = 7'b0000001;
-      4'd3:    sw_decode = 7'b0000001;
-      4'd4:    sw_decode = 7'b0000011;
-      4'd5:    sw_decode = 7'b0000111;
+      4'd3:    sw_decode = 7'b0000011;
+      4'd4:    sw_decode = 7'b0000111;
+      4'd5:    sw_decode = 7'b0001111;
       4'd6:    sw_decode = 7'b0001111;
       4'd7:    sw_decode = 7'b0001111;
-      4'd8:    sw_decode = 7'b0001111;
-      4'd9:    sw_decode = 7'b0011111;
+      4'd8:    sw_decode = 7'b0111111;
+      4'd9:    sw_decode = 7'b0111111;
       4'd10:   sw_decode = 7'b0111111;
       4'd11:   sw_decode = 7'b0111111;
       4'd12:   sw_decode = 7'b0111111;

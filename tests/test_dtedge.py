@@ -54,6 +54,8 @@ def environment(tmp_path, monkeypatch):
                                 python_dir=str(ROOT / "python")))
     fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    (tmp_path / "package.sv").write_text(PACKAGE)
+    monkeypatch.setattr(dtedge, "PACKAGE", str(tmp_path / "package.sv"))
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
     return {"SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": str(tmp_path),

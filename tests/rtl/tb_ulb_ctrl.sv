@@ -49,7 +49,7 @@ module tb_ulb_ctrl;
   // Expected decoder, written out apart from the package
   // --------------------------------------------------------------------------
 
-  int legs_at_index [16] = '{0, 0, 1, 1, 2, 3, 4, 4, 4, 5, 6, 6, 6, 6, 7, 7};
+  int legs_at_index [16] = '{0, 0, 1, 2, 3, 4, 4, 4, 6, 6, 6, 6, 6, 6, 7, 7};
 
   function automatic logic [6:0] expected_sw(input int value);
     int index;
