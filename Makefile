@@ -69,6 +69,7 @@ test: rtl-test
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/ulb_dly.toml
 	signoff run signoff/uluboost.toml
 
 # ----------------------------------------------------------------------------

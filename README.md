@@ -12,7 +12,9 @@ switch node reaches Vout as MP closes.
 The converter is built from the blocks below. Every analog block is a
 transistor-level xschem schematic in cells/, the top level and the controller
 wrapper are hand-written SPICE in spice/, and the controller is synthesisable
-SystemVerilog in rtl/.
+SystemVerilog in rtl/. ulb_dly is also drawn, by the Magic script
+layout/ulb_dly.tcl, and every converter and dead-time run simulates its
+capacitance extraction (doc/ulb_dly_layout.png).
 
 ```
  harvester 100R  VIN  10uH 0.3R   LX                       VOUT (storage, MP n-well)
@@ -29,10 +31,10 @@ SystemVerilog in rtl/.
 
 | Cell | Function |
 |---|---|
-| ulb_nsw | MN (2.4 mm) and its tapered driver, enabled only while the MP gate is high |
+| ulb_nsw | MN (2.4 mm) and its tapered driver behind three delay cells, enabled only while the MP gate is high |
 | ulb_psw | MP (1.5 mm, hvt) and the last two driver stages |
-| ulb_dly | current-starved dead-time stage with M0 and seven legs, the reset-dominant on-latch, first pFET driver stages |
-| ulb_tmr | capacitor-ramp on-time timer with a binary-weighted DAC and a 250 ns one-shot |
+| ulb_dly | current-starved dead-time stage with M0 and seven legs from one unit device, the reset-dominant on-latch, first pFET driver stages; drawn |
+| ulb_tmr | gate-oxide ramp timer with a unit-cell DAC into a diffusion resistor and a 250 ns one-shot; schematic written by tools/ulb_tmr_sch.py |
 | ulb_cmp | strobed StrongARM comparator on thick-oxide inputs, with output latches |
 | ulb_bias | 50 nA beta multiplier with start-up, enable and a ready flag |
 | ulb_damp | thick-oxide ring damper from LX to VIN |
@@ -60,31 +62,32 @@ The subcircuit `uluboost` in spice/uluboost.spice has the ports below.
 
 ## 3. Results
 
-The table below is signoff's spec/table.md from the run of .ci/run in a
-fresh clone of commit b9bf32e on 2026-12-22 (`signoff run
-signoff/uluboost.toml`, verdict SIGNOFF OPEN). Every figure comes from the
-schematic netlists of the leaf cells; nothing is drawn or extracted yet.
-Rows without a figure belong to parts that are not built yet, and they are
-listed in signoff/pending with every unmet row.
+The table below is signoff's spec/table.md from `signoff run
+signoff/uluboost.toml` on the commit before this README's (2026-12-23,
+verdict SIGNOFF OPEN once signoff/pending was written from it). ulb_dly
+is simulated from its extracted layout, every other block from its
+schematic. Rows without a figure belong to parts that are not built yet.
+Every unmet or unmeasured row is listed in signoff/pending with its best
+figure and attempts.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Net power into the storage node at Vin 100 mV, typical | at least 0 | 22.753 | uW | tt | 22.753 | 22.753 | met on the schematic |
-| Net power into the storage node at Vin 100 mV | at least 0 | 20.496 | uW | ff_hot | 20.496 | 22.753 | met on the schematic |
-| Efficiency at Vin 100 mV | at least 70 | 78.627 | % | ff_hot | 78.627 | 86.639 | met on the schematic |
-| Efficiency at Vin 100 mV, stretch | at least 80 | 78.627 | % | ff_hot | 78.627 | 86.639 | missed on the schematic (stretch) |
-| Control and driver power from Vout at Vin 100 mV | at most 5 | 1.55 | uW | tt | 1.55 | 1.55 | met on the schematic |
-| Inductor current at pFET turn-off, Vin 20 mV | at least -0.8, at most 0.8 | -0.73921 | mA | ss_cold | -0.73921 | 0.21921 | met on the schematic |
-| Inductor current at pFET turn-off, Vin 150 mV | at least -0.8, at most 0.8 | 0.72154 | mA | tt | -0.67966 | 0.72154 | met on the schematic |
-| Dead-time error (pFET gate-on minus LX crossing Vout), Vin 20 mV | at least -1, at most 2 | 1.0633 | ns | ss_cold | 0.19169 | 1.0633 | met on the schematic |
-| Dead-time error (pFET gate-on minus LX crossing Vout), Vin 150 mV | at least -0.5, at most 1 | 0.70623 | ns | ss_cold | 0.3382 | 0.70623 | met on the schematic |
-| Dead-time error at Vin 20 mV under mismatch, delay-element bench | at least -1, at most 2 | -0.26767 | ns | tt sample 11 | -0.26767 | 0.91717 | met on the schematic |
-| Dead-time error at Vin 150 mV under mismatch, delay-element bench | at least -0.5, at most 1 | 0.54234 | ns | tt sample 6 | 0.35821 | 0.54234 | met on the schematic |
-| Switching cycles from enable to lock, bias cold, Vin 20 mV | at most 12 | 7 | cycles | tt | 6 | 7 | met on the schematic |
-| Switching cycles from enable to lock, bias cold, Vin 100 mV | at most 12 | 7 | cycles | tt | 6 | 7 | met on the schematic |
-| Switching cycles from enable to lock, bias cold, Vin 150 mV | at most 12 | 7 | cycles | ss_cold | 5 | 7 | met on the schematic |
-| Bias current within 5% of final, from enable with every node at 0 V | at most 20 | 1.3861 | us | ss_cold | 1.3647 | 1.3861 | met on the schematic |
-| Current from Vout while disabled, 37 C, stretch | at most 100 | 1769.7 | nA | ss_cold temp=37 | 11.409 | 1769.7 | missed on the schematic (stretch) |
+| Net power into the storage node at Vin 100 mV, typical | at least 0 | 22.197 | uW | tt | 22.197 | 22.197 | met on the schematic |
+| Net power into the storage node at Vin 100 mV | at least 0 | 20.857 | uW | ff_hot | 20.857 | 22.754 | met on the schematic |
+| Efficiency at Vin 100 mV | at least 70 | 80.014 | % | ff_hot | 80.014 | 86.277 | met on the schematic |
+| Efficiency at Vin 100 mV, stretch | at least 80 | 80.014 | % | ff_hot | 80.014 | 86.277 | met on the schematic (stretch) |
+| Control and driver power from Vout at Vin 100 mV | at most 5 | 2.4884 | uW | tt | 2.4884 | 2.4884 | met on the schematic |
+| Inductor current at pFET turn-off, Vin 20 mV | at least -0.8, at most 0.8 | -0.62444 | mA | ff_hot | -0.62444 | 0.35889 | met on the schematic |
+| Inductor current at pFET turn-off, Vin 150 mV | at least -0.8, at most 0.8 | -2.8199 | mA | ff_hot | -2.8199 | 0.282 | missed on the schematic |
+| Dead-time error (pFET gate-on minus LX crossing Vout), Vin 20 mV | at least -1, at most 2 | 1.6735 | ns | ss_cold | 0.60757 | 1.6735 | met on the schematic |
+| Dead-time error (pFET gate-on minus LX crossing Vout), Vin 150 mV | at least -0.5, at most 1 | -0.0499 | ns | ss_cold | -0.0499 | 0.21834 | met on the schematic |
+| Dead-time error at Vin 20 mV under mismatch, delay-element bench | at least -1, at most 2 | 1.3318 | ns | tt sample 1 | 0.012196 | 1.3318 | met on the schematic |
+| Dead-time error at Vin 150 mV under mismatch, delay-element bench | at least -0.5, at most 1 | -0.13975 | ns | tt sample 13 | -0.13975 | 0.2348 | met on the schematic |
+| Switching cycles from enable to lock, bias cold, Vin 20 mV | at most 12 | 9 | cycles | tt | 9 | 9 | met on the schematic |
+| Switching cycles from enable to lock, bias cold, Vin 100 mV | at most 12 | 9 | cycles | tt | 9 | 9 | met on the schematic |
+| Switching cycles from enable to lock, bias cold, Vin 150 mV | at most 12 | 9 | cycles | tt | 9 | 9 | met on the schematic |
+| Bias current within 5% of final, from enable with every node at 0 V | at most 20 | 1.6427 | us | ss_hot | 1.3648 | 1.6427 | met on the schematic |
+| Current from Vout while disabled, 37 C, stretch | at most 100 | 8.3631 | nA | ff_hot temp=37 | 0.62895 | 8.3631 | met on the schematic (stretch) |
 | Efficiency gain over fixed maximum dead time at Vin 40 mV, model | at least 1 |  | points |  |  |  | not measured |
 | Model minus transistor efficiency at Vin 100 mV | at least -2, at most 2 |  | points |  |  |  | not measured |
 | Self-checking bench of the controller around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -94,49 +97,71 @@ listed in signoff/pending with every unmet row.
 | Worst setup slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| MP on while run is low or over 300 ns, a runt NON at the MN gate, or MN and MP on together | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Timer on-time at code 0 | at least 3, at most 5 | 9.049 | ns | ss_cold | 4.091 | 9.049 | missed on the schematic |
-| Timer step, average from code 0 to 63 | at least 1.6, at most 2.4 | 2.5433 | ns | ss_cold | 1.5751 | 2.5433 | missed on the schematic |
-| Timer step from code 0 to 1 | at least 1.6, at most 2.4 | 1.619 | ns | ff_hot | 1.619 | 2.009 | met on the schematic |
-| Timer step from code 1 to 2 | at least 1.6, at most 2.4 | 2.593 | ns | ss_cold | 1.765 | 2.593 | missed on the schematic |
-| Timer step from code 31 to 32, the largest carry | at least 1.6, at most 2.4 | 3.675 | ns | ss_cold | 1 | 3.675 | missed on the schematic |
-| Timer on-time at code 63, 126 ns plus the least offset | at least 129 | 103.32 | ns | ff_hot | 103.32 | 169.28 | missed on the schematic |
-| Timer one-shot with the bias off | at most 300 | 303.17 | ns | ss_cold | 194.85 | 303.17 | missed on the schematic |
+| Time points of the 16-cycle converter run at 100 mV | at most 32000 | 26658 |  | ss_cold | 25445 | 26658 | met on the schematic |
+| Time points of the 16-cycle converter run at 20 mV | at most 32000 | 24631 |  | ss_hot | 23665 | 24631 | met on the schematic |
+| Time points of the 16-cycle converter run at 150 mV | at most 32000 | 27982 |  | ss_cold | 26776 | 27982 | met on the schematic |
+| Time points of the 20-cycle modes run | at most 40000 |  |  |  |  |  | not measured |
+| Time points of one MN turn-off in the dead-time bench | at most 1500 | 959 |  | ss_hot | 848 | 959 | met on the schematic |
+| Bias current at the rise of ready over its final value, from enable with every node at 0 V | at least 0.8, at most 1.2 | 1.0008 |  | tt sample 17 | 1.0004 | 1.0008 | met on the schematic |
+| Falls of ready after its first rise, from enable with every node at 0 V | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| Current from Vout while disabled, Vout 1.6 and 2.0 V, 0 and 70 C | at most 1000 | 31.915 | nA | ff_hot temp=70 vdd=2.0 | 0.56062 | 31.915 | met on the schematic |
+| Current from VDD over the idle part of the locked cycles, Vin 100 mV | at most 500 | 272.44 | nA | ff_hot | 192.13 | 272.44 | met on the schematic |
+| Dead-time error at Vin 20 mV under mismatch, delay-element bench, outer corners | at least -1, at most 2 |  | ns |  |  |  | not measured |
+| Dead-time error at Vin 150 mV under mismatch, delay-element bench, outer corners | at least -0.5, at most 1 |  | ns |  |  |  | not measured |
+| LX above Vout over the locked cycles, Vin 100 mV | at most 0.5 | 0.37456 | V | ff_hot | 0.15018 | 0.37456 | met on the schematic |
+| LX above Vout over the locked cycles, Vin 20 mV | at most 0.5 | 0.73416 | V | ss_cold | 0.29579 | 0.73416 | missed on the schematic |
+| LX above Vout over the locked cycles, Vin 150 mV | at most 0.5 | 0.62253 | V | ff_hot | 0.15918 | 0.62253 | missed on the schematic |
+| MP on while run is low or over 300 ns, a runt NON at the MN gate, or MN and MP on together | at most 0 |  |  |  |  |  | not measured |
+| Timer on-time spread over five converter cycles, act from ulb_seq and pon from the on-latch | at most 1 | 0.22 | ns | ss_cold | 0.04 | 0.22 | met on the schematic |
+| Timer supply with en low and the bias running, after a cycle | at most 10 | 0.66476 | nA | ff_hot temp=70 vdd=2.0 | 0.2138 | 0.66476 | met on the schematic |
+| Timer on-time at code 0 | at least 3, at most 5 | 2.15 | ns | ff_hot temp=0 vdd=2.0 | 2.15 | 5.3 | missed on the schematic |
+| Timer step, average from code 0 to 63 | at least 1.6, at most 2.4 | 2.2395 | ns | ss_cold temp=70 vdd=1.6 | 1.9992 | 2.2395 | met on the schematic |
+| Timer step from code 0 to 1 | at least 1.6, at most 2.4 | 2.4 | ns | ff_hot temp=0 vdd=2.0 | 1.69 | 2.4 | met on the schematic |
+| Timer step from code 1 to 2 | at least 1.6, at most 2.4 | 2.44 | ns | tt temp=70 vdd=2.0 | 2.11 | 2.44 | missed on the schematic |
+| Timer step from code 31 to 32, the largest carry | at least 1.6, at most 2.4 | 2.34 | ns | ss_cold temp=70 vdd=2.0 | 1.97 | 2.34 | met on the schematic |
+| Timer on-time at code 63, 126 ns plus the least offset | at least 129 | 128.1 | ns | ff_hot temp=0 vdd=2.0 | 128.1 | 146 | missed on the schematic |
+| Timer one-shot with the bias off | at most 300 | 298.79 | ns | ss_cold temp=70 vdd=1.6 | 206.46 | 298.79 | met on the schematic |
 
-Every locked transistor row is met at tt, ss_cold and ff_hot on the
-schematic. The own rows of the on-time timer miss at the outer corners with
-the first-cut timer, and the stretch row of the disabled current misses at
-ss_cold (1770 nA) and ff_hot (148 nA) because internal bias nodes of the
-timer float to mid-rail while it is disabled. Both are listed in
-signoff/pending.
+`signoff run signoff/ulb_dly.toml` passes DRC, LVS, extraction and
+leg_resolution (smallest delay step per added leg 48.7 ps at ff_hot), and the
+planted leg cut is caught (SIGNOFF PASS, same day). The drawn block measures
+9,180 um2.
 
-The CPU time of each converter run (16 cycles from EN, one thread, eight
-runs sharing eight cores) is given below from the `rusage` lines of the
-same CI run. The aim is 3 minutes and the limit 5.
+The main changes against the first delivery are the drawn ulb_dly, a delay
+of three cells in the MN driver that lets MP close as LX arrives at
+150 mV, the reworked timer, the bias ready flag, rail ties in every block
+that is off, leak-free delay cells in ulb_seq and hvt pull-ups in the
+drivers, which took the disabled current at ff_hot from 1,770 nA (ss_cold,
+first delivery) and 604 nA to at most 8.4 nA at 37 C. Control power now
+counts the VOUT-fed pFET drivers (pdrv_uw), but not yet the controller,
+whose netlist is not built. Lock is read from the LOCK pin.
 
-| Bench | tt (s) | ss_cold (s) | ff_hot (s) | Time points |
-|---|---|---|---|---|
-| eff100 | 263 | 270 | 263 | about 74,000 |
-| conv20 | 277 | 282 | 278 | about 75,000 |
-| conv150 | 255 | 256 | 265 | about 74,000 |
-| modes (20 cycles) | 322 | 310 | 315 | about 89,000 |
+Each converter run is budgeted by time points, not by seconds. The step
+window of benches/stepwindow.inc (doc/time_step.rst) replaced the 0.5 ns
+breakpoint grid. The table below gives the time points of the same run.
+One point cost about 6 ms on this machine with eight runs sharing eight
+cores, and 12.5 ms on the slowest machine seen.
 
-One converter run alone on an idle machine took 218 s at tt. Most of the
-time goes to the 0.5 ns time-point grid inside the switching window
-(benches/stepgrid.inc), without which ngspice steps over the self-timed
-edges of the timer and the on-latch.
+| Bench | Time points | Budget | First delivery |
+|---|---|---|---|
+| eff100 | 25,445 to 26,658 | 32,000 | about 74,000 |
+| conv20 | 23,665 to 24,631 | 32,000 | about 75,000 |
+| conv150 | 26,776 to 27,982 | 32,000 | about 74,000 |
+| modes | 21,751 to 21,881 (tt, ss_hot) | 40,000 | about 89,000 |
+| dtedge | 848 to 959 an edge | 1,500 | not counted |
 
-doc/cycle100_tt.png shows one locked 100 mV cycle (LX, both gates and the
-inductor current of cycle 12 of the eff100 run at tt of the same CI run,
-plotted by tools/plot_cycle.py).
+CI prints the time points of every run and their sum (tools/timepoints.py).
+
+doc/cycle100_tt.png shows one locked 100 mV cycle of the first delivery. It
+was not drawn again for this one.
 
 ## 4. Set-up and use
 
 Two commands do all the set-up on a fresh machine of this project's kind
-(SKY130 under PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog 13, xschem
-and the sign-off command on PATH). The first passes the tests, the second
-runs the main job, which builds every netlist and the controller and then
-signs the converter off:
+(SKY130 under PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog 13, xschem,
+Magic and the sign-off command on PATH). The first passes the tests, the second
+runs the main job, which builds every netlist, the ulb_dly layout and the
+controller and then signs the drawn delay element and the converter off:
 
     python3 -m pip install -e . && make test
     python3 -m pip install -e . && make signoff
@@ -150,3 +175,10 @@ line is the verdict, and only `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending, which CI prints. matplotlib is needed only for
 tools/plot_cycle.py.
+
+Two longer runs are make targets outside CI. `make reference` runs conv20
+and conv150 against reference runs on a 0.1 ns breakpoint grid at tt and
+ss_cold (doc/time_step.rst), and `make crossings` runs the short block
+benches at the supply, temperature and resistor-capacitor combinations that
+the corners do not pair. `make timer-schematic` rewrites cells/ulb_tmr.sch
+from tools/ulb_tmr_sch.py.
