@@ -1,6 +1,6 @@
-==============================
+================================
 Time step of the switching runs
-==============================
+================================
 
 1. Settings
 ===========

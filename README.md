@@ -151,6 +151,11 @@ cores, and 12.5 ms on the slowest machine seen.
 | dtedge | 848 to 959 an edge | 1,500 | not counted |
 
 CI prints the time points of every run and their sum (tools/timepoints.py).
+In a fresh clone of commit 9288ee9 with an empty HOME, .ci/run took 13 min
+and 95 CPU-minutes on eight cores of this machine, for 608,262 time points
+over 126 runs. At 12.5 ms a converter point, the slowest machine seen would
+need about twice the CPU time, which does not fit 60 minutes on two cores
+yet.
 
 doc/cycle100_tt.png shows one locked 100 mV cycle of the first delivery. It
 was not drawn again for this one.
