@@ -8,6 +8,7 @@ import subprocess
 import sys
 
 from .deadtime import dead_time
+from .measure import POINTS, report
 from .rawfile import RawFileError, read
 from .thresholds import DEFAULT
 from .waveform import MeasureError, first_crossing, vector
@@ -16,7 +17,6 @@ FIGURES  = {20: "dterr20_ns", 150: "dterr150_ns"}
 CODES    = "benches/dtedge.codes"
 PACKAGE  = "rtl/ulb_pkg.sv"
 BODY     = "benches/dtedge.inc"
-POINTS   = re.compile(r"^Transient timepoints = (\d+)", re.MULTILINE)
 
 
 def single_edge(data, thresholds=DEFAULT):
@@ -172,14 +172,7 @@ def main():
     except (MeasureError, OSError) as error:
         log.append(f"error: {error}")
         figures = None
-    for line in log:
-        print(f"dtedge: {line}", file=sys.stderr)
-    if figures is None:
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}" if isinstance(value, float)
-              else f"{name} = {value}")
-    return 0
+    return report("dtedge", log, figures)
 
 
 if __name__ == "__main__":

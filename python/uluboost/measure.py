@@ -67,8 +67,13 @@ def main(argv=None):
         log.append(f"error: {error}")
         figures = None
 
+    return report(f"measure {arguments.bench}", log, figures)
+
+
+def report(prefix, log, figures):
+    """Log lines to stderr, figures as name = number; 1 when there are none."""
     for line in log:
-        print(f"measure {arguments.bench}: {line}", file=sys.stderr)
+        print(f"{prefix}: {line}", file=sys.stderr)
     if figures is None:
         return 1
     for name, value in figures:
