@@ -5,7 +5,7 @@
 * The bench sets vin, code and legs. The bias has run for 20 us when NON
 * rises, and the last decision holds the damper on until then, so the
 * active window and the leg bias start at the NON rising edge as in the
-* converter. The run stops 30 ns after NON falls, once MP has gated on.
+* converter. The run stops 15 ns after NON falls, once MP has gated on.
 .param tstart=21u
 .param wfrom={tstart}
 .func wrun() {v(run)}
@@ -66,5 +66,10 @@ xpsw  pdrv pg lx vout 0 ulb_psw
 xcmp  lx vout strobe clear cmphi cmpvalid vdd 0 ulb_cmp
 xdamp damp lx vin vdd 0 ulb_damp
 
-.tran 0.1n {tstart+1u+30n} 0 200n
+* ngspice's default trtol of 7 let the 20 mV dead time read up to 0.9 ns
+* early (ff_hot). The converter runs at 1, forced by its d_cosim device,
+* but here 1 costs over 2,100 points an edge, and 3 stays within 0.04 ns of
+* a 0.2 ns-sine reference at every corner.
+.option trtol=3
+.tran 0.1n {tstart+1u+15n} 0 200n
 .save v(lx) v(vout) v(vdd) v(pg) v(ng)

@@ -24,6 +24,9 @@ xirst   rsti  0 0 vdd vdd rstn sky130_fd_sc_hd__inv_2
 .func wrun() {v(xdut.run)}
 .func wpon() {v(xdut.pon)}
 .include $ROOT/benches/stepwindow.inc
+
+* charge tolerance as in converter.tran
+.option chgtol=5e-14
 .tran 1n 400u 0 200n
 
 .control

@@ -16,3 +16,16 @@
 bwindow stepwindow 0 v = (time > wfrom) * (wrun() > 0.5*v(vdd))
 + * (wdeadtime() + wpon()/v(vdd)) * sin(6.28318531*time/wperiod)
 cwindow stepwindow 0 1p
+
+* At 20 mV only M0 discharges x, and the on-latch sets from the slow rise
+* of the NOR output, which the 10 ns sine let ngspice cross in steps of up
+* to 1 ns. A 2 ns sine holds the step under about 0.3 ns over the first
+* 14 ns of the window until pon rises. The leg bias of ulb_dly is still
+* settling when NON falls, so a 400 ns sine holds the step under about
+* 40 ns over the MN on-time before the window.
+bfine stepfine 0 v = (time > wfrom) * (wrun() > 0.5*v(vdd))
++ * (wphase() > 0) * (wphase() < 14n) * (1 - wpon()/v(vdd)) * sin(6.28318531*wphase()/2n)
+cfine stepfine 0 1p
+bslow stepslow 0 v = (time > wfrom) * (wrun() > 0.5*v(vdd))
++ * (wphase() > -1u) * (wphase() < 0) * sin(6.28318531*wphase()/400n)
+cslow stepslow 0 1p

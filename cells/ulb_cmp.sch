@@ -83,23 +83,77 @@ C {sky130_stdcells/and2_1.sym} 700 1100 0 0 {name=XV4 VGND=VSS VNB=VSS VPB=VDD V
 C {lab_pin.sym} 640 1080 0 0 {name=l56 lab=vraw}
 C {lab_pin.sym} 640 1120 0 0 {name=l57 lab=strobe}
 C {lab_pin.sym} 760 1100 0 1 {name=l58 lab=vset}
-C {sky130_stdcells/nor2_1.sym} 700 1320 0 0 {name=XH1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 640 1300 0 0 {name=l59 lab=clear}
-C {lab_pin.sym} 640 1340 0 0 {name=l60 lab=hib}
-C {lab_pin.sym} 760 1320 0 1 {name=l61 lab=hi}
-T {reset-dominant output latches, cleared when NON falls} 850 1310 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_1.sym} 700 1540 0 0 {name=XH2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 640 1520 0 0 {name=l62 lab=hset}
-C {lab_pin.sym} 640 1560 0 0 {name=l63 lab=hi}
-C {lab_pin.sym} 760 1540 0 1 {name=l64 lab=hib}
-C {sky130_stdcells/nor2_1.sym} 700 1760 0 0 {name=XV2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 640 1740 0 0 {name=l65 lab=clear}
-C {lab_pin.sym} 640 1780 0 0 {name=l66 lab=validb}
-C {lab_pin.sym} 760 1760 0 1 {name=l67 lab=valid}
-C {sky130_stdcells/nor2_1.sym} 700 1980 0 0 {name=XV3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 640 1960 0 0 {name=l68 lab=vset}
-C {lab_pin.sym} 640 2000 0 0 {name=l69 lab=valid}
-C {lab_pin.sym} 760 1980 0 1 {name=l70 lab=validb}
+C {sky130_stdcells/inv_1.sym} 2100 1100 0 0 {name=XCB VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2060 1100 0 0 {name=l200 lab=clear}
+C {lab_pin.sym} 2140 1100 0 1 {name=l201 lab=clearb}
+T {reset-dominant output latches, cleared when NON falls} 2000 1040 0 0 0.2 0.2 {}
+T {cmp_hi storage, hn low when set} 2000 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1320 0 0 {name=MHS W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1290 0 1 {name=l210 lab=hn}
+C {lab_pin.sym} 2080 1320 0 0 {name=l211 lab=hset}
+C {lab_pin.sym} 2120 1350 0 1 {name=l212 lab=hs}
+C {lab_pin.sym} 2120 1320 0 1 {name=l213 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1540 0 0 {name=MHC W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1510 0 1 {name=l214 lab=hs}
+C {lab_pin.sym} 2080 1540 0 0 {name=l215 lab=clearb}
+C {lab_pin.sym} 2120 1570 0 1 {name=l216 lab=VSS}
+C {lab_pin.sym} 2120 1540 0 1 {name=l217 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 1760 0 0 {name=MHR W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 2120 1790 0 1 {name=l218 lab=hn}
+C {lab_pin.sym} 2080 1760 0 0 {name=l219 lab=clearb}
+C {lab_pin.sym} 2120 1730 0 1 {name=l220 lab=VDD}
+C {lab_pin.sym} 2120 1760 0 1 {name=l221 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 1980 0 0 {name=MHKP W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 2120 2010 0 1 {name=l222 lab=hn}
+C {lab_pin.sym} 2080 1980 0 0 {name=l223 lab=hi}
+C {lab_pin.sym} 2120 1950 0 1 {name=l224 lab=VDD}
+C {lab_pin.sym} 2120 1980 0 1 {name=l225 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2200 0 0 {name=MHKN W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2170 0 1 {name=l226 lab=hn}
+C {lab_pin.sym} 2080 2200 0 0 {name=l227 lab=hi}
+C {lab_pin.sym} 2120 2230 0 1 {name=l228 lab=VSS}
+C {lab_pin.sym} 2120 2200 0 1 {name=l229 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2420 0 0 {name=CH model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 2390 0 1 {name=l230 lab=hn}
+C {lab_pin.sym} 2100 2450 0 1 {name=l231 lab=VSS}
+C {sky130_stdcells/inv_1.sym} 2100 2640 0 0 {name=XHO VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2060 2640 0 0 {name=l232 lab=hn}
+C {lab_pin.sym} 2140 2640 0 1 {name=l233 lab=hi}
+T {cmp_valid storage, vn low when set} 2800 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 1320 0 0 {name=MVS W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 1290 0 1 {name=l240 lab=vn}
+C {lab_pin.sym} 2880 1320 0 0 {name=l241 lab=vset}
+C {lab_pin.sym} 2920 1350 0 1 {name=l242 lab=vs}
+C {lab_pin.sym} 2920 1320 0 1 {name=l243 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 1540 0 0 {name=MVC W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 1510 0 1 {name=l244 lab=vs}
+C {lab_pin.sym} 2880 1540 0 0 {name=l245 lab=clearb}
+C {lab_pin.sym} 2920 1570 0 1 {name=l246 lab=VSS}
+C {lab_pin.sym} 2920 1540 0 1 {name=l247 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2900 1760 0 0 {name=MVR W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 2920 1790 0 1 {name=l248 lab=vn}
+C {lab_pin.sym} 2880 1760 0 0 {name=l249 lab=clearb}
+C {lab_pin.sym} 2920 1730 0 1 {name=l250 lab=VDD}
+C {lab_pin.sym} 2920 1760 0 1 {name=l251 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2900 1980 0 0 {name=MVKP W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 2920 2010 0 1 {name=l252 lab=vn}
+C {lab_pin.sym} 2880 1980 0 0 {name=l253 lab=valid}
+C {lab_pin.sym} 2920 1950 0 1 {name=l254 lab=VDD}
+C {lab_pin.sym} 2920 1980 0 1 {name=l255 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 2200 0 0 {name=MVKN W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2920 2170 0 1 {name=l256 lab=vn}
+C {lab_pin.sym} 2880 2200 0 0 {name=l257 lab=valid}
+C {lab_pin.sym} 2920 2230 0 1 {name=l258 lab=VSS}
+C {lab_pin.sym} 2920 2200 0 1 {name=l259 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 2420 0 0 {name=CV model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2900 2390 0 1 {name=l260 lab=vn}
+C {lab_pin.sym} 2900 2450 0 1 {name=l261 lab=VSS}
+C {sky130_stdcells/inv_1.sym} 2900 2640 0 0 {name=XVO VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2860 2640 0 0 {name=l262 lab=vn}
+C {lab_pin.sym} 2940 2640 0 1 {name=l263 lab=valid}
+T {The keepers (nFET L 4, hvt pFET L 1) give at most 18 uA at ff_hot and each storage node carries about 30 fF, so that no time step under about 2 ns can hold a flipped state. Cross-coupled NOR2 latches here were flipped by ngspice inside one 0.14 ns step while the timer tripped. Short keepers keep their gate load, which every decision switches, small.} 2000 2760 0 0 0.2 0.2 {}
+T {series device blocks the set while clear is high} 2250 1530 0 0 0.2 0.2 {}
+T {hvt, the plain pfet leaks at ff_hot. W 4 resets the 30 fF node within a 0.4 ns clear at ss_cold} 2250 1750 0 0 0.2 0.2 {}
 C {capa.sym} 1400 0 0 0 {name=Cw1 value=3f m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l71 lab=op}
 C {lab_pin.sym} 1400 30 0 0 {name=l72 lab=VSS}

@@ -225,12 +225,15 @@ bench, most of it through MPRE, which now has the high threshold.
 =============
 
 ulb_cmp is a StrongARM latch with nfet_g5v0d10v5 input devices, because LX
-swings 0.7 V beyond both rails. Two reset-dominant latches hold cmp_hi and
-cmp_valid from the strobe until the clear pulse at the next NON falling
-edge. Both set gates are qualified by the strobe, because the LX edge at MP
-turn-off couples into the precharged output nodes through the input
-devices. A difference of 20 mV at a common mode of 1.8 V resolves correctly
-at tt (block scratch run).
+swings 0.7 V beyond both rails. Two reset-dominant hold cells keep cmp_hi
+and cmp_valid from the strobe until the clear pulse at the next NON falling
+edge. Each stores its state on a node of about 30 fF (MIM) with a keeper of
+an nFET of L 4 um and an hvt pFET of L 1 um, because cross-coupled NOR2
+latches were flipped by the simulator inside one time step
+(doc/failures/23_search_decision_ff_hot.rst). Both set gates are qualified
+by the strobe, because the LX edge at MP turn-off couples into the
+precharged output nodes through the input devices. A difference of 20 mV at
+a common mode of 1.8 V resolves correctly at tt (block scratch run).
 
 Between strobes the tail switch is off and the precharge devices hold op,
 on, dp and dn at VDD, so every gate inside the comparator is at a rail. The
@@ -243,11 +246,11 @@ carries no current. With EN low the comparator draws 0.05 nA at tt and
 
 ulb_seq gates NON with run, senses the MP gate for the interlock, and makes
 the strobe, the clear pulse at the NON falling edge, the damper enable
-(from cmp_valid to the next NON, held off for about 1.3 ns after NON falls
-so that the stale cmp_valid of the last cycle cannot pulse it) and the
-active window for the timer and the delay bias (run high and the damper
-off). Every input of ulb_seq is driven at all times, so no gate floats when
-the converter is disabled.
+(from cmp_valid to the next NON, only while the MP gate is high, held off
+for about 1.3 ns after NON falls so that the stale cmp_valid of the last
+cycle cannot pulse it) and the active window for the timer and the delay
+bias (run high and the damper off). Every input of ulb_seq is driven at all
+times, so no gate floats when the converter is disabled.
 
 The strobe delay, the strobe width and the NON hold are set by chains of
 four clkdlybuf4s50_1 cells. The dlygate4sd3_1 cell is not used, because

@@ -142,7 +142,14 @@ dout_n[15:0]   code[5:0], sw[6:0], run, bias_en, lock (inverted)
 
 ``spice/ulb_ctrl.spice`` holds the subcircuit, with ports in the order of the
 port table in section 2 followed by VDD and VSS. The input bridges switch at
-0.4 and 0.6 of ``vdd``, and every bridge edge is 100 ps. The model reads
+0.4 and 0.6 of ``vdd``, and every bridge edge is 100 ps. The d_cosim
+output delay is 250 ns, longer than the largest time step of any deck that
+includes the controller, so every output reaches the analog netlist 250 ns
+after the Verilog event and d_cosim never cuts a time step back
+(doc/failures/22_modes_cosim_abort.rst). Of two outputs produced at
+different times inside one time step, only the later one is passed on. That
+needs two output-changing edges of CLK, EN or RST_N between 1.0 and 1.1 ns
+apart, which no bench has. The model reads
 ``$ROOT/build/ctrl/ulb_ctrl.vvp``, which ``make ctrl`` builds. The sign-off
 tool replaces ``$ROOT`` in files that a deck includes, but plain ngspice does
 not, and the file must be edited or copied with the path filled in to run it

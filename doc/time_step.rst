@@ -22,75 +22,159 @@ step is 200 ns. The timer bench uses the same method with a 3 ns period,
 because at 10 ns its trip moved by up to 0.4 ns (code 0 on-time 3.24 ns
 against 3.61 ns, tt, scratch runs of benches/tmr.sp, 2026-12-22).
 
-The time points of the converter runs with these settings are given below
-(tt, first-delivery cells except the step window, scratch runs
-``signoff sim build/scratch/lead.toml eff100 conv20 conv150 modes --corner
-tt``, 2026-12-22).
+With the window in place, most of the remaining points sat on the gate
+edges of the logic cells. ngspice compares the charge error of a step with
+the larger of the node charge and chgtol, and the internal nodes of a
+minimum cell hold a few fC, so at the default chgtol of 1e-14 C every edge
+was stepped at about 20 ps. The converter and modes runs set chgtol to
+5e-14 C. Larger values lost the circuit: at 1e-13 C the 150 mV LX edge fell
+between two points at ss_cold, so the dead time could not be measured, and
+at 3e-13 C the 150 mV dead time at tt moved from +0.08 to +0.33 ns. A
+looser charge test also lets a fast cross-coupled latch flip inside one
+step without an error that the test can see
+(doc/failures/23_search_decision_ff_hot.rst). The comparator's output
+latches are therefore held on 30 fF, and the d_cosim outputs of the
+controller are delayed by 250 ns, longer than the largest step, so that
+d_cosim never cuts a step back (doc/failures/22_modes_cosim_abort.rst). The
+option is set in benches/converter.tran and benches/modes.sp. The dead-time
+bench leaves it at the default (section 3).
 
-========= ============ ============= ===============
-Bench     Time points  Budget        First delivery
-========= ============ ============= ===============
-eff100    24,689       32,000        about 74,000
-conv20    20,644       32,000        about 75,000
-conv150   26,425       32,000        about 74,000
-modes     26,480       40,000        about 89,000
-========= ============ ============= ===============
-
-Keeping the damper on while run is low took out a further 2,000 points a
-run, from LX ringing through the NON pulses before the search (conv150 at
-tt, 25,531 points with the first-delivery cells and that change).
+The time points of every run of the last sign-off are given in the README.
+The converter decks also use KLU instead of Sparse 1.3 (``options =
+"method=gear klu"`` in signoff/uluboost.toml). conv150 at tt gave the same
+figures within 0.003 mA and 0.001 ns with KLU (17,586 against 17,380
+points) in 138 s against 209 s, while other runs shared the machine
+(scratch runs, 2026-12-23).
 
 2. Reference comparison
 =======================
 
 The reference runs place a PWL breakpoint every 0.1 ns over the window and
-use a 10 ns maximum step (tests/cases/reference20.sp and reference150.sp,
-``make reference``). The comparison below was run on the first-delivery
-cells with the new step window, ``signoff sim build/scratch/leadref.toml
-reference20 reference150 conv20 conv150 --corner tt,ss_cold``, 2026-12-22,
-16 cycles each. The worst value over the locked cycles is given.
+use a 10 ns maximum step, the default chgtol and Sparse 1.3
+(tests/cases/reference20.sp and reference150.sp, ``make reference``). They
+were run on the cells of commit 154f3f9 (``signoff sim
+tests/cases/reference.toml reference20 reference150 --corner tt,ss_cold``,
+2026-12-23). The settings of that commit's sign-off run (10 ns sine,
+default chgtol) and the new settings (all three sines of
+benches/stepwindow.inc, chgtol 5e-14 C and KLU, applied to the same run
+decks in scratch copies, same day) are compared with them below. The worst
+value over the locked cycles is given.
 
-=============== ================= ================= =================== ============
-Run             Turn-off (mA)     Dead time (ns)    Efficiency (%)      Points
-=============== ================= ================= =================== ============
-20 mV tt ref    -0.173 to +0.215  +0.301 to +0.308  -105.0              168,590
-20 mV tt        -0.154 to +0.240  +0.194 to +0.248  -104.3              20,644
-20 mV ss ref    -0.320 to +0.010  +1.065 to +1.073  -169.8              169,470
-20 mV ss        -0.289 to +0.046  +0.926 to +0.942  -168.5              22,641
-150 mV tt ref   -0.377 to +0.010  +0.406 to +0.407  90.69               171,260
-150 mV tt       -0.359 to +0.026  +0.392 to +0.394  90.72               26,425
-150 mV ss ref   -0.425 to +0.008  +0.705 to +0.706  88.57               168,010
-150 mV ss       -0.435 to +0.003  +0.690 to +0.691  88.59               26,908
-=============== ================= ================= =================== ============
+=============== ================= ================= ============== ========
+Run             Turn-off (mA)     Dead time (ns)    Efficiency (%) Points
+=============== ================= ================= ============== ========
+20 mV tt ref    -0.385 to +0.015  +0.881 to +0.887  -163.59        171,896
+20 mV tt old    -0.362 to +0.043  +0.794 to +0.815  -162.86        23,935
+20 mV tt new    -0.376 to +0.030  +0.864 to +0.872  -162.95        16,865
+20 mV ss ref    +0.040 to +0.331  +1.770 to +1.775  -108.63        170,057
+20 mV ss old    +0.069 to +0.359  +1.654 to +1.674  -108.34        24,608
+20 mV ss new    +0.044 to +0.329  +1.739 to +1.757  -107.98        17,109
+150 mV tt ref   -0.327 to +0.051  +0.093 to +0.095  89.81          172,317
+150 mV tt old   -0.351 to +0.030  +0.079 to +0.081  89.82          26,782
+150 mV tt new   -0.325 to +0.044  +0.084 to +0.089  89.82          19,505
+150 mV ss ref   -0.118 to +0.219  -0.017 to -0.015  90.09          170,394
+150 mV ss old   -0.148 to +0.190  -0.050 to -0.044  90.11          27,982
+150 mV ss new   -0.110 to +0.239  -0.071 to -0.021  90.10          19,665
+=============== ================= ================= ============== ========
 
-At 150 mV the settings meet the targets: the turn-off current moves by at
-most 0.018 mA, the dead time by at most 0.015 ns and the efficiency by at
-most 0.03 points. At 20 mV they do not: the turn-off current moves by at
-most 0.036 mA, but the dead time reads 0.06 to 0.14 ns early, against a
-target of 0.05 ns. The efficiency at 20 mV is negative (the control power
-exceeds the 1 uW input) and moves by 0.7 and 1.3 points, which is 0.007 and
-0.013 uW.
+With the new settings the turn-off current lies within 0.020 mA of the
+reference, and the efficiency at 150 mV within 0.011 points. The dead time
+lies within 0.031 ns at 20 mV and 0.009 ns at 150 mV and tt. At 150 mV and
+ss_cold it spreads by 0.05 ns from cycle to cycle, and its worst cycle
+reads 0.054 ns early, just outside the target of 0.05 ns. The efficiency at
+20 mV is negative, because the control power exceeds the 1 uW input, and
+moves by 0.65 points, which is 0.0065 uW. The old settings read the 20 mV
+dead time 0.07 to 0.12 ns early.
 
 3. The 20 mV dead time
 ======================
 
-At 20 mV M0 alone discharges node x, and the trip of the NOR that sets the
-on-latch follows a slow ramp. The dead-time bench on the extracted ulb_dly
-shows how much the result depends on the step (``signoff sim
-signoff/uluboost.toml dtedge --corner tt,ss_hot,ss_cold,ff_hot
---samples 0``, with the settings changed in a scratch copy, 2026-12-22).
-The last row is the setting that a finer step no longer moved.
+At 20 mV M0 alone discharges node x, and the on-latch is set from the slow
+rise of the output s of the NOR that detects x. The dead-time bench has no
+d_cosim device, so it ran at ngspice's default trtol of 7, while the
+converter runs at 1. At 7 the 10 ns sine let ngspice cross the ramp in
+steps of 0.5 to 1 ns, and at ff_hot the on-latch set with s at 0.23 V
+instead of about 1.2 V, 0.77 ns early. The leg bias vb of ulb_dly is still
+settling at about 8 mV/us when noff rises. The 200 ns maximum step over the
+1 us MN on-time left it 3 to 5 mV high, even at trtol 1, and x then reached
+the NOR threshold 0.05 to 0.1 ns early. The noff edge, the MN turn-off and
+the precharge of x moved by less than 0.05 ns.
 
-==================================== ======= ======== ======== ======== ============
-Settings                             tt      ss_hot   ss_cold  ff_hot   Points/edge
-==================================== ======= ======== ======== ======== ============
-10 ns sine, 200 ns maximum (CI)      +0.60   +0.37    +1.34    -0.34    832 to 961
-10 ns sine, 20 ns maximum            +0.73   +0.44    +1.57    -0.34    1,723 to 1,867
-0.5 ns sine, 200 ns maximum          +0.64   +0.49    +1.50    +0.49    1,367 to 1,425
-0.2 ns sine, 20 ns maximum           +0.83   +0.69    +1.74    +0.57    3,371 to 3,444
-==================================== ======= ======== ======== ======== ============
+Two more sines in benches/stepwindow.inc take out both errors. One has a
+2 ns period and runs over the first 14 ns of each dead-time window until
+pon rises, and the other has a 400 ns period and runs over the MN on-time
+before the window. The dead-time bench also sets trtol to 3 and stops
+15 ns after NON falls instead of 30 ns.
 
-The 150 mV figures of the same runs agree within 0.07 ns. The 20 mV dead
-time therefore reads up to 0.9 ns early in every CI run (ff_hot), and a
-setting that converges costs about 3,400 points an edge against the budget
-of 1,500. This is listed in signoff/pending.
+The 20 mV dead-time error of the dead-time bench is given below in ns for
+each setting. The CI row comes from the full sign-off run of commit
+154f3f9, the others from scratch copies of the bench on the cells of that
+commit (``signoff sim build/scratch/dt20.toml BENCH --corner CORNER
+--samples 0``, 2026-12-23, benches gA7, final, gA and dx_ref from the
+second row down). The reference runs at trtol 1 on a 0.2 ns sine with a 20
+ns maximum step.
+
+====================================== ======= ======== ======== ======== ==============
+Settings                               tt      ss_cold  ss_hot   ff_hot   Points/edge
+====================================== ======= ======== ======== ======== ==============
+trtol 7, 10 ns sine (CI)               +0.630  +1.354   +0.398   -0.338   848 to 959
+trtol 7, both new sines                +0.768  +1.685   +0.628   +0.557   745 to 903
+trtol 3, both new sines                +0.809  +1.717   +0.679   +0.567   1,158 to 1,295
+trtol 1, both new sines, chgtol 5e-14  +0.820  +1.717   +0.682   +0.570   1,142 to 1,338
+Reference                              +0.838  +1.739   +0.697   +0.575   5,715 to 7,334
+====================================== ======= ======== ======== ======== ==============
+
+With trtol 3 and both new sines the bench reads within 0.028 ns of the
+reference at 20 mV and within 0.034 ns at 150 mV (-0.052 against -0.018 ns
+at ss_cold), against 0.9 ns and 0.08 ns in CI. trtol 2 came within 0.015
+and 0.022 ns at tt and ss_cold but took 1,582 points an edge, and trtol 1
+took 2,156. An 800 ns sine in place of the 400 ns one saved 24 to 38
+points an edge and lost up to 0.023 ns at ss_cold, and a 3 ns sine in place
+of the 2 ns one saved none.
+
+The single runs at ff_hot below show where the error came from (benches
+dx_ci, dx_chg5, dx_fine, dx_tr1, dx_tr1chg5, f2_t1c and dx_tr1fine of the
+same configuration and day). Runs at trtol 1 with the 10 ns sine stand for
+the converter.
+
+=============================================== ========= ============
+Settings at ff_hot                              20 mV     Points/edge
+=============================================== ========= ============
+trtol 7, 10 ns sine (CI)                        -0.338    848
+trtol 7, 10 ns sine, chgtol 5e-14               -0.233    527
+trtol 7, 0.2 ns sine, 20 ns maximum step        +0.572    3,411
+trtol 1, 10 ns sine                             +0.550    2,147
+trtol 1, 10 ns sine, chgtol 5e-14               +0.514    1,305
+trtol 1, 10 ns and 2 ns sines, chgtol 5e-14     +0.557    1,284
+trtol 1, 0.2 ns sine, 20 ns maximum step        +0.575    5,715
+=============================================== ========= ============
+
+The converter at 20 mV with both new sines is compared below with the full
+sign-off run (``signoff sim build/scratch/dt20.toml conv20hn --corner
+CORNER``, benches/conv20.sp with the new step window on the cells of
+154f3f9, 2026-12-23). The dead-time error is the range over the locked
+cycles. Points are those of the whole 16-cycle run.
+
+========= ================= ======== ================= ========
+Corner    CI dead time      Points   New dead time     Points
+========= ================= ======== ================= ========
+ss_cold   +1.654 to +1.674  24,608   +1.765 to +1.770  27,144
+ff_hot    +0.608 to +0.618  23,665   +0.631 to +0.639  25,740
+========= ================= ======== ================= ========
+
+The new sines add 2,075 and 2,536 points to a conv20 run, about 730 in
+the on-times and 750 in the dead-time windows of the raw data at ss_cold.
+conv150 at ss_cold took 29,478 points against 27,982, with the dead-time
+error at -0.028 to -0.023 ns against -0.050 to -0.044 ns (bench conv150p,
+same day).
+
+With ``.option chgtol=5e-14`` and the 10 ns sine alone (bench conv20hl,
+ff_hot), conv20 took 16,085 points, but in cycles 6 and 13 MP stayed on
+until the 250 ns one-shot, with 40 mA flowing back, so the run gave no
+figures. The same happened in six cycles with both new sines added
+(conv20hg). This was the flip of the comparator's output latches inside
+one step (doc/failures/23_search_decision_ff_hot.rst), which ended the
+active window during the on-time. With the hold cells of ulb_cmp the
+converter runs keep the option (section 1). The dead-time bench has no
+controller and leaves it out, because at trtol 3 it moved the 150 mV dead
+time at ff_hot to +0.296 ns against +0.215 ns in the reference.

@@ -26,7 +26,12 @@ acore [d_clk d_rst_n d_en d_ready d_cmp_hi d_cmp_valid]
 +     [n_code5 n_code4 n_code3 n_code2 n_code1 n_code0
 +      n_sw6 n_sw5 n_sw4 n_sw3 n_sw2 n_sw1 n_sw0 n_run n_bias_en n_lock] ulb_ctrl_vlog
 
-.model ulb_ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl/ulb_ctrl.vvp"]
+* Every output reaches the analog side 250 ns after Icarus produced it. The
+* delay must exceed the largest time step of any deck, because with a shorter
+* one d_cosim cuts back a step that overran an output, and ngspice can cut the
+* retried step further, to a time that Icarus has already passed.
+.model ulb_ctrl_vlog d_cosim simulation="ivlng" delay=250n
++                            sim_args=["$ROOT/build/ctrl/ulb_ctrl.vvp"]
 
 * ----------------------------------------------------------------------------
 * Output bridges and kit inverters

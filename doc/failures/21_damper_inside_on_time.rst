@@ -20,7 +20,7 @@ run of the bias block's rework). It did not appear once the decoder gave
 four legs to codes 20 to 23 (index 5), which moved MP earlier at 100 mV and
 2.0 V: eff100 at ff_hot then gave 80.0 % (``signoff run
 signoff/uluboost.toml``, commit after the decoder change, 2026-12-23). The
-cause was not found, so the failure may come back with another code or
-dead time. A related case is still open: at ff_hot in conv150 one search
-decision at code 40 read high with -2.8 mA left at turn-off (listed under
-izcs_150 in signoff/pending).
+cause was not found, so the failure may come back with another code or dead
+time. The cause was found later in
+doc/failures/23_search_decision_ff_hot.rst. The wrong search decision at
+code 40 in conv150 at ff_hot was the same event.
