@@ -71,5 +71,6 @@ xdamp damp lx vin vdd 0 ulb_damp
 * but here 1 costs over 2,100 points an edge, and 3 stays within 0.04 ns of
 * a 0.2 ns-sine reference at every corner.
 .option trtol=3
-.tran 0.1n {tstart+1u+15n} 0 200n
+* the bias history before NON rises needs no 200 ns step, so 1 us
+.tran 0.1n {tstart+1u+15n} 0 1u
 .save v(lx) v(vout) v(vdd) v(pg) v(ng)

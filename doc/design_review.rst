@@ -92,13 +92,14 @@ Item  Failing case                                     Severity Fix or reason fo
 D1    A 16-cycle converter run took about 72,000       critical A sine on a capacitor forces fine steps only   points rows of eff100, conv20, conv150, modes
       time points, 12.5 ms each on the slower                   in the dead time and while pon is high, with   and dtedge; the reference comparison in the
       machine, and five runs hit their time-out.                no breakpoints, and a 200 ns maximum step      time-step document
-                                                                elsewhere: 20,000 to 28,000 points a run.
+                                                                elsewhere; chgtol 5e-14 C and KLU in the
+                                                                converter: 17,000 to 21,000 points a run.
 D2    LX passed Vout by about 1 V in every locked      high     A delay of three cells in ulb_nsw turns MN     overshoot_100, overshoot_150 and overshoot_20
       150 mV cycle, with MP closing late.                       off later than noff starts the dead time, and  at every corner, vds and vdg figures of the
                                                                 the decoder is re-centred on the extracted     converter benches
                                                                 delay element.
-D3    The dead-time bench read 0.36 ns away from       high     The bench holds the damper on until NON rises, dtedge against conv20 and conv150 (time-step
-      conv20 at ff_hot, and mismatch was run at tt              as the last decision does, loads LX with the   document section 3), the mismatch rows at tt,
+D3    The dead-time bench read 0.36 ns away from       high     The bench holds the damper on until NON rises, dtedge against conv20 and conv150 within
+      conv20 at ff_hot, and mismatch was run at tt              as the last decision does, loads LX with the   0.08 ns (dead-time bench note), mismatch at tt,
       only.                                                     comparator and damper, runs the codes each     ss_cold and ff_hot
                                                                 corner's converter tracks, and M0 and its
                                                                 diode are built from one unit.
@@ -110,8 +111,10 @@ D6    pctrl left out the VOUT-fed pFET drivers and     medium   pctrl adds the c
       the controller.                                           MP's drain current (pdrv_uw).                  comes with its synthesised netlist (not built)
 D7    The code-0 on-time put the 20 mV lock at code    medium   The timer was reworked twice more (gate-oxide  timer rows at every corner and crossing;
       0 or 1 at ss_cold.                                        ramp, diffusion threshold, unit DAC cells).    the code log of conv20
-D8    The dead time had not been shown to converge     medium   Shown at 150 mV; at 20 mV the CI settings read conv20 and dtedge against the reference runs
-      in time step.                                             up to 0.9 ns early (pending).                  (time-step document)
+D8    The dead time had not been shown to converge     medium   A 2 ns sine over the 20 mV ramp, a 400 ns      conv20, conv150 and dtedge against the
+      in time step.                                             sine over the MN on-time and trtol 3 in the    reference runs (time-step document); one
+                                                                dead-time bench: within 0.031 ns at 20 mV      150 mV cycle at ss_cold 0.054 ns off
+                                                                and 0.054 ns at 150 mV.                        (pending)
 D9    Floating bias nodes drew crowbar current in      critical The cause was dlygate4sd3_1 in ulb_seq, which  idle_current (eff100), idle_disabled and
       every idle period at ss, 2.0 V.                           leaks 1.6 uA at ss, 2.0 V, 70 C; replaced.     disabled_current (idis), every corner and over
                                                                 Every bias node is also tied to a rail when    supply and temperature

@@ -72,7 +72,31 @@ difference measured with both benches on the new settings lies within
 reference at 20 mV and 0.04 ns at 150 mV. The comparison at tt and ss_hot,
 and at ff_hot for 150 mV, still needs converter runs with the new window.
 
-4. Mismatch
+4. Sign-off run on the new settings
+===================================
+
+The full sign-off of commit 259763f ran both benches with the new step
+settings at every corner (``.ci/run`` in a fresh clone, 2026-12-23). The
+converters there also carry the hold cells of ulb_cmp, the damper interlock
+and the 250 ns controller output delay, chgtol 5e-14 C and KLU. The
+dead-time bench ran at trtol 3 with the default chgtol, as section 3
+describes. The table below gives the bench minus the converter, in ns.
+
+========= ============== ================= ================== ============== ================= =================
+Corner    dtedge 20 mV   conv20            Difference         dtedge 150 mV  conv150           Difference
+========= ============== ================= ================== ============== ================= =================
+tt        +0.809         +0.865 to +0.872  -0.06              +0.080         +0.081 to +0.088  -0.00 to -0.01
+ss_cold   +1.716         +1.733 to +1.762  -0.02 to -0.05     -0.049         -0.044 to -0.023  -0.01 to -0.03
+ss_hot    +0.679         +0.756 to +0.763  -0.08              +0.082         +0.085 to +0.091  -0.00 to -0.01
+ff_hot    +0.568         +0.632 to +0.641  -0.06 to -0.07     +0.220         +0.227 to +0.232  -0.01
+========= ============== ================= ================== ============== ================= =================
+
+Every difference lies within 0.1 ns, and the bench reads 0.02 to 0.08 ns
+early at 20 mV. After this run the bench's maximum step outside the window
+was raised from 200 ns to 1 us, which moved its figures by at most
+0.007 ns at every corner (scratch runs, same day).
+
+5. Mismatch
 ===========
 
 The 20 mV spread under mismatch fell with the new settings, but it is

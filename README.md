@@ -63,31 +63,31 @@ The subcircuit `uluboost` in spice/uluboost.spice has the ports below.
 ## 3. Results
 
 The table below is signoff's spec/table.md from `signoff run
-signoff/uluboost.toml` on the commit before this README's (2026-12-23,
-verdict SIGNOFF OPEN once signoff/pending was written from it). ulb_dly
-is simulated from its extracted layout, every other block from its
-schematic. Rows without a figure belong to parts that are not built yet.
-Every unmet or unmeasured row is listed in signoff/pending with its best
-figure and attempts.
+signoff/uluboost.toml` in CI (`.ci/run` in a fresh clone of commit 259763f
+with an empty HOME, 2026-12-23, verdict SIGNOFF OPEN with every failure in
+signoff/pending). ulb_dly is simulated from its extracted layout, every
+other block from its schematic. Rows without a figure belong to parts that
+are not built yet. Every unmet or unmeasured row is listed in
+signoff/pending with its best figure and attempts.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Net power into the storage node at Vin 100 mV, typical | at least 0 | 22.197 | uW | tt | 22.197 | 22.197 | met on the schematic |
-| Net power into the storage node at Vin 100 mV | at least 0 | 20.857 | uW | ff_hot | 20.857 | 22.754 | met on the schematic |
-| Efficiency at Vin 100 mV | at least 70 | 80.014 | % | ff_hot | 80.014 | 86.277 | met on the schematic |
-| Efficiency at Vin 100 mV, stretch | at least 80 | 80.014 | % | ff_hot | 80.014 | 86.277 | met on the schematic (stretch) |
-| Control and driver power from Vout at Vin 100 mV | at most 5 | 2.4884 | uW | tt | 2.4884 | 2.4884 | met on the schematic |
-| Inductor current at pFET turn-off, Vin 20 mV | at least -0.8, at most 0.8 | -0.62444 | mA | ff_hot | -0.62444 | 0.35889 | met on the schematic |
-| Inductor current at pFET turn-off, Vin 150 mV | at least -0.8, at most 0.8 | -2.8199 | mA | ff_hot | -2.8199 | 0.282 | missed on the schematic |
-| Dead-time error (pFET gate-on minus LX crossing Vout), Vin 20 mV | at least -1, at most 2 | 1.6735 | ns | ss_cold | 0.60757 | 1.6735 | met on the schematic |
-| Dead-time error (pFET gate-on minus LX crossing Vout), Vin 150 mV | at least -0.5, at most 1 | -0.0499 | ns | ss_cold | -0.0499 | 0.21834 | met on the schematic |
-| Dead-time error at Vin 20 mV under mismatch, delay-element bench | at least -1, at most 2 | 1.3318 | ns | tt sample 1 | 0.012196 | 1.3318 | met on the schematic |
-| Dead-time error at Vin 150 mV under mismatch, delay-element bench | at least -0.5, at most 1 | -0.13975 | ns | tt sample 13 | -0.13975 | 0.2348 | met on the schematic |
+| Net power into the storage node at Vin 100 mV, typical | at least 0 | 22.174 | uW | tt | 22.174 | 22.174 | met on the schematic |
+| Net power into the storage node at Vin 100 mV | at least 0 | 20.839 | uW | ff_hot | 20.839 | 22.736 | met on the schematic |
+| Efficiency at Vin 100 mV | at least 70 | 79.942 | % | ff_hot | 79.942 | 86.203 | met on the schematic |
+| Efficiency at Vin 100 mV, stretch | at least 80 | 79.942 | % | ff_hot | 79.942 | 86.203 | missed on the schematic (stretch) |
+| Control and driver power from Vout at Vin 100 mV | at most 5 | 2.5 | uW | tt | 2.5 | 2.5 | met on the schematic |
+| Inductor current at pFET turn-off, Vin 20 mV | at least -0.8, at most 0.8 | -0.62074 | mA | ff_hot | -0.62074 | 0.32465 | met on the schematic |
+| Inductor current at pFET turn-off, Vin 150 mV | at least -0.8, at most 0.8 | -0.50648 | mA | ff_hot | -0.50648 | 0.28788 | met on the schematic |
+| Dead-time error (pFET gate-on minus LX crossing Vout), Vin 20 mV | at least -1, at most 2 | 1.7617 | ns | ss_cold | 0.63174 | 1.7617 | met on the schematic |
+| Dead-time error (pFET gate-on minus LX crossing Vout), Vin 150 mV | at least -0.5, at most 1 | -0.043988 | ns | ss_cold | -0.043988 | 0.23221 | met on the schematic |
+| Dead-time error at Vin 20 mV under mismatch, delay-element bench | at least -1, at most 2 | 1.6199 | ns | tt sample 7 | 0.34557 | 1.6199 | met on the schematic |
+| Dead-time error at Vin 150 mV under mismatch, delay-element bench | at least -0.5, at most 1 | -0.086548 | ns | tt sample 13 | -0.086548 | 0.26497 | met on the schematic |
 | Switching cycles from enable to lock, bias cold, Vin 20 mV | at most 12 | 9 | cycles | tt | 9 | 9 | met on the schematic |
 | Switching cycles from enable to lock, bias cold, Vin 100 mV | at most 12 | 9 | cycles | tt | 9 | 9 | met on the schematic |
 | Switching cycles from enable to lock, bias cold, Vin 150 mV | at most 12 | 9 | cycles | tt | 9 | 9 | met on the schematic |
 | Bias current within 5% of final, from enable with every node at 0 V | at most 20 | 1.6427 | us | ss_hot | 1.3648 | 1.6427 | met on the schematic |
-| Current from Vout while disabled, 37 C, stretch | at most 100 | 8.3631 | nA | ff_hot temp=37 | 0.62895 | 8.3631 | met on the schematic (stretch) |
+| Current from Vout while disabled, 37 C, stretch | at most 100 | 8.3703 | nA | ff_hot temp=37 | 0.63238 | 8.3703 | met on the schematic (stretch) |
 | Efficiency gain over fixed maximum dead time at Vin 40 mV, model | at least 1 |  | points |  |  |  | not measured |
 | Model minus transistor efficiency at Vin 100 mV | at least -2, at most 2 |  | points |  |  |  | not measured |
 | Self-checking bench of the controller around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -97,23 +97,23 @@ figure and attempts.
 | Worst setup slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Time points of the 16-cycle converter run at 100 mV | at most 32000 | 26658 |  | ss_cold | 25445 | 26658 | met on the schematic |
-| Time points of the 16-cycle converter run at 20 mV | at most 32000 | 24631 |  | ss_hot | 23665 | 24631 | met on the schematic |
-| Time points of the 16-cycle converter run at 150 mV | at most 32000 | 27982 |  | ss_cold | 26776 | 27982 | met on the schematic |
-| Time points of the 20-cycle modes run | at most 40000 |  |  |  |  |  | not measured |
-| Time points of one MN turn-off in the dead-time bench | at most 1500 | 959 |  | ss_hot | 848 | 959 | met on the schematic |
+| Time points of the 16-cycle converter run at 100 mV | at most 32000 | 18920 |  | ss_cold | 18091 | 18920 | met on the schematic |
+| Time points of the 16-cycle converter run at 20 mV | at most 32000 | 17545 |  | ss_cold | 17143 | 17545 | met on the schematic |
+| Time points of the 16-cycle converter run at 150 mV | at most 32000 | 20623 |  | ss_cold | 19671 | 20623 | met on the schematic |
+| Time points of the 20-cycle modes run | at most 40000 | 15927 |  | ss_cold | 15577 | 15927 | met on the schematic |
+| Time points of one MN turn-off in the dead-time bench | at most 1500 | 1306 |  | tt | 1249 | 1306 | met on the schematic |
 | Bias current at the rise of ready over its final value, from enable with every node at 0 V | at least 0.8, at most 1.2 | 1.0008 |  | tt sample 17 | 1.0004 | 1.0008 | met on the schematic |
 | Falls of ready after its first rise, from enable with every node at 0 V | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Current from Vout while disabled, Vout 1.6 and 2.0 V, 0 and 70 C | at most 1000 | 31.915 | nA | ff_hot temp=70 vdd=2.0 | 0.56062 | 31.915 | met on the schematic |
-| Current from VDD over the idle part of the locked cycles, Vin 100 mV | at most 500 | 272.44 | nA | ff_hot | 192.13 | 272.44 | met on the schematic |
+| Current from Vout while disabled, Vout 1.6 and 2.0 V, 0 and 70 C | at most 1000 | 31.908 | nA | ff_hot temp=70 vdd=2.0 | 0.56387 | 31.908 | met on the schematic |
+| Current from VDD over the idle part of the locked cycles, Vin 100 mV | at most 500 | 272.42 | nA | ff_hot | 192.14 | 272.42 | met on the schematic |
 | Dead-time error at Vin 20 mV under mismatch, delay-element bench, outer corners | at least -1, at most 2 |  | ns |  |  |  | not measured |
 | Dead-time error at Vin 150 mV under mismatch, delay-element bench, outer corners | at least -0.5, at most 1 |  | ns |  |  |  | not measured |
-| LX above Vout over the locked cycles, Vin 100 mV | at most 0.5 | 0.37456 | V | ff_hot | 0.15018 | 0.37456 | met on the schematic |
-| LX above Vout over the locked cycles, Vin 20 mV | at most 0.5 | 0.73416 | V | ss_cold | 0.29579 | 0.73416 | missed on the schematic |
-| LX above Vout over the locked cycles, Vin 150 mV | at most 0.5 | 0.62253 | V | ff_hot | 0.15918 | 0.62253 | missed on the schematic |
-| MP on while run is low or over 300 ns, a runt NON at the MN gate, or MN and MP on together | at most 0 |  |  |  |  |  | not measured |
-| Timer on-time spread over five converter cycles, act from ulb_seq and pon from the on-latch | at most 1 | 0.22 | ns | ss_cold | 0.04 | 0.22 | met on the schematic |
-| Timer supply with en low and the bias running, after a cycle | at most 10 | 0.66476 | nA | ff_hot temp=70 vdd=2.0 | 0.2138 | 0.66476 | met on the schematic |
+| LX above Vout over the locked cycles, Vin 100 mV | at most 0.5 | 0.40818 | V | ff_hot | 0.15092 | 0.40818 | met on the schematic |
+| LX above Vout over the locked cycles, Vin 20 mV | at most 0.5 | 0.7382 | V | ss_cold | 0.30819 | 0.7382 | missed on the schematic |
+| LX above Vout over the locked cycles, Vin 150 mV | at most 0.5 | 0.67142 | V | ff_hot | 0.16006 | 0.67142 | missed on the schematic |
+| MP on while run is low or over 300 ns, a runt NON at the MN gate, or MN and MP on together | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Timer on-time spread over five converter cycles, act from ulb_seq and pon from the on-latch | at most 1 | 0.22 | ns | ss_cold | 0.03 | 0.22 | met on the schematic |
+| Timer supply with en low and the bias running, after a cycle | at most 10 | 0.66449 | nA | ff_hot temp=70 vdd=2.0 | 0.21363 | 0.66449 | met on the schematic |
 | Timer on-time at code 0 | at least 3, at most 5 | 2.15 | ns | ff_hot temp=0 vdd=2.0 | 2.15 | 5.3 | missed on the schematic |
 | Timer step, average from code 0 to 63 | at least 1.6, at most 2.4 | 2.2395 | ns | ss_cold temp=70 vdd=1.6 | 1.9992 | 2.2395 | met on the schematic |
 | Timer step from code 0 to 1 | at least 1.6, at most 2.4 | 2.4 | ns | ff_hot temp=0 vdd=2.0 | 1.69 | 2.4 | met on the schematic |
@@ -134,28 +134,41 @@ that is off, leak-free delay cells in ulb_seq and hvt pull-ups in the
 drivers, which took the disabled current at ff_hot from 1,770 nA (ss_cold,
 first delivery) and 604 nA to at most 8.4 nA at 37 C. Control power now
 counts the VOUT-fed pFET drivers (pdrv_uw), but not yet the controller,
-whose netlist is not built. Lock is read from the LOCK pin.
+whose netlist is not built. Lock is read from the LOCK pin. The
+comparator's output latches are hold cells on 30 fF, because ngspice
+flipped the cross-coupled NOR2 latches inside one time step, and the damper
+is enabled only while the MP gate is high (doc/failures/23). The
+controller's outputs reach the analog side 250 ns after the Verilog event,
+so that d_cosim never cuts a step back (doc/failures/22).
 
-Each converter run is budgeted by time points, not by seconds. The step
-window of benches/stepwindow.inc (doc/time_step.rst) replaced the 0.5 ns
-breakpoint grid. The table below gives the time points of the same run.
-One point cost about 6 ms on this machine with eight runs sharing eight
-cores, and 12.5 ms on the slowest machine seen.
+Each run is budgeted by time points, not by seconds. The step window of
+benches/stepwindow.inc replaced the 0.5 ns breakpoint grid, and the
+converter and modes runs set chgtol to 5e-14 C and use KLU
+(doc/time_step.rst). The table below gives the time points of the same CI
+run.
 
-| Bench | Time points | Budget | First delivery |
-|---|---|---|---|
-| eff100 | 25,445 to 26,658 | 32,000 | about 74,000 |
-| conv20 | 23,665 to 24,631 | 32,000 | about 75,000 |
-| conv150 | 26,776 to 27,982 | 32,000 | about 74,000 |
-| modes | 21,751 to 21,881 (tt, ss_hot) | 40,000 | about 89,000 |
-| dtedge | 848 to 959 an edge | 1,500 | not counted |
+| Bench | Runs | Time points | Budget | First delivery |
+|---|---|---|---|---|
+| eff100 | 4 | 18,091 to 18,920 | 32,000 | about 74,000 |
+| conv20 | 4 | 17,143 to 17,545 | 32,000 | about 75,000 |
+| conv150 | 4 | 19,671 to 20,623 | 32,000 | about 74,000 |
+| modes | 4 | 15,577 to 15,927 | 40,000 | about 89,000 |
+| dtedge | 94 | 1,170 to 1,499 an edge, 2,320 to 2,753 a run | 1,500 an edge | not counted |
+| tmr | 16 | 3,423 to 3,701 | none | not counted |
 
 CI prints the time points of every run and their sum (tools/timepoints.py).
-In a fresh clone of commit 9288ee9 with an empty HOME, .ci/run took 13 min
-and 95 CPU-minutes on eight cores of this machine, for 608,262 time points
-over 126 runs. At 12.5 ms a converter point, the slowest machine seen would
-need about twice the CPU time, which does not fit 60 minutes on two cores
-yet.
+That run took 13 min 49 s and 100 CPU-minutes on eight cores of this
+machine, for 574,306 time points over 126 runs (608,262 and 95 CPU-minutes
+in the run of commit 9288ee9, before KLU and the new step window). The
+converter runs fell from 400,000 to 286,000 points, and the dead-time bench
+rose from about 155,000 to 232,000 with the step settings that make its
+20 mV edge converge. The dead-time bench's maximum step outside the window
+was raised from 200 ns to 1 us after that run (3 to 8 % fewer points an
+edge, within 0.007 ns at every corner, scratch runs of 2026-12-23). Each
+bench's `minutes` is three times its slowest run at 15 ms a point, the
+worst cost seen here with eight runs sharing eight cores. The two-core
+budget is checked by running CI on two cores of this machine
+(`taskset -c 0,1 .ci/run`), where signoff runs two benches at a time.
 
 doc/cycle100_tt.png shows one locked 100 mV cycle of the first delivery. It
 was not drawn again for this one.
