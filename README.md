@@ -168,7 +168,10 @@ edge, within 0.007 ns at every corner, scratch runs of 2026-12-23). Each
 bench's `minutes` is three times its slowest run at 15 ms a point, the
 worst cost seen here with eight runs sharing eight cores. The two-core
 budget is checked by running CI on two cores of this machine
-(`taskset -c 0,1 .ci/run`), where signoff runs two benches at a time.
+(`taskset -c 0,1 .ci/run`), where signoff runs two benches at a time. On a
+fresh clone of commit f7679dd with an empty HOME that took 37 min 29 s and
+73 CPU-minutes, for 563,106 time points, with 1,100 to 1,444 points an edge
+in the dead-time bench (2026-12-23).
 
 doc/cycle100_tt.png shows one locked 100 mV cycle of the first delivery. It
 was not drawn again for this one.
