@@ -94,8 +94,9 @@ Bit 0 decided, lock asserted        9
 
 ``sw`` is registered on the same edge as ``code``. The decoder index is the
 upper four bits of the new code plus 2, saturated at 63, so codes 0 to 5 all
-select the 20 mV setting. The first-cut table is shown below. It is defined in
-function ``sw_decode`` of ``ulb_pkg``.
+select the 20 mV setting. The table below is set from the codes that each
+corner's converter tracks at 20, 100 and 150 mV on the extracted ulb_dly.
+It is defined in function ``sw_decode`` of ``ulb_pkg``.
 
 ==========  ====  ===========
 Index       Legs  sw[6:0]
@@ -104,10 +105,9 @@ Index       Legs  sw[6:0]
 2           1     0000001
 3           2     0000011
 4           3     0000111
-5, 6        4     0001111
-7           5     0011111
-8, 9        6     0111111
-10 to 15    7     1111111
+5 to 7      4     0001111
+8 to 13     6     0111111
+14, 15      7     1111111
 ==========  ====  ===========
 
 Index 0 is also the fixed maximum dead time.
