@@ -127,3 +127,13 @@ early. At ff_hot 28 of the 30 sign-off samples sat between -0.37 and
 mismatch against the 0.13 ns target. At ss_cold 9 of the 30 samples now
 lie above the +2.0 ns limit at 20 mV (5 in the sign-off run). The bench
 took up to 1,467 points an edge over the samples.
+
+Since then the measurement fits a line from 0.1 Vout whenever fewer than
+two LX points lie above 0.3 Vout before MP conducts, which is where a
+150 mV setting aimed early will sit. On the 28 ss_cold samples at 150 mV
+whose direct crossing is known, such a line through the points between
+0.1 and 0.35 Vout reads the crossing 0.014 to 0.047 ns late, because LX
+speeds up as the junction capacitance falls, so the dead time reads early
+by that much. Samples 13 and 16 then read -0.21 and -0.24 ns (``signoff
+sim signoff/uluboost.toml dtedge --corner ss_cold --samples 30`` on the
+cells of commit 861878e, 2026-12-23, measured again from its raw files).

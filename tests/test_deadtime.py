@@ -70,14 +70,14 @@ def test_conduction_threshold_is_vthp_below_vout():
 # Sparse samples and failures
 # ----------------------------------------------------------------------------
 
-def thin_rise(keep):
+def thin_rise(keep, thin_from=0.54 * NS, dterr=-0.8 * NS):
     """Linear LX rise with only the samples at the times in keep."""
     slope = 1.0 / NS
     crossing = MN_OFF + VOUT / slope
-    data = edge_run(lambda s: slope * np.asarray(s), crossing, -0.8 * NS)
+    data = edge_run(lambda s: slope * np.asarray(s), crossing, dterr)
     t = data["time"]
-    conducts = synthetic.ramp_conduction(crossing - 0.8 * NS)
-    inside = (t > MN_OFF + 0.54 * NS) & (t <= conducts)
+    conducts = synthetic.ramp_conduction(crossing + dterr)
+    inside = (t > MN_OFF + thin_from) & (t <= conducts)
     chosen = np.isin(np.round(t / 1e-12), np.round(np.asarray(keep) / 1e-12))
     mask = ~inside | chosen
     return {name: values[mask] for name, values in data.items()}
@@ -90,10 +90,42 @@ def test_two_samples_use_a_line():
     assert dead.error == pytest.approx(-0.8 * NS, abs=0.01 * NS)
 
 
-def test_one_sample_fails():
+def test_one_sample_above_floor_uses_low_floor():
     data = thin_rise([MN_OFF + 0.7 * NS])
+    dead = single_edge(data)
+    assert dead.method == "linear from low floor"
+    assert dead.error == pytest.approx(-0.8 * NS, abs=0.01 * NS)
+
+
+def test_conduction_below_floor_uses_low_floor():
+    # MP conducts with LX at about 0.25 vout, below the usual floor.
+    data = thin_rise([], thin_from=60 * NS, dterr=-1.2 * NS)
+    dead = single_edge(data)
+    assert at_conduction(data, dead) < 0.3 * VOUT
+    assert dead.method == "linear from low floor"
+    assert dead.error == pytest.approx(-1.2 * NS, abs=0.01 * NS)
+
+
+def test_low_floor_line_reads_an_accelerating_rise_early():
+    # LX speeds up as the junction capacitance falls, so a line from low
+    # down reaches vout late and the dead time reads early.
+    linear, square = 0.8 / NS, 0.3 / NS**2
+    reach = (-0.8 + np.sqrt(0.8**2 + 4 * 0.3 * VOUT)) / (2 * 0.3) * NS
+    natural = lambda s: linear * np.asarray(s) + square * np.asarray(s)**2
+    data = edge_run(natural, MN_OFF + reach, -1.1 * NS)
+    dead = single_edge(data)
+    assert dead.method == "linear from low floor"
+    assert -1.6 * NS < dead.error < -1.1 * NS
+
+
+def test_one_sample_fails():
+    data = thin_rise([MN_OFF + 0.7 * NS], thin_from=0.0)
     with pytest.raises(MeasureError, match="too few"):
         single_edge(data)
+
+
+def at_conduction(data, dead):
+    return float(np.interp(dead.conducts, data["time"], data["lx"]))
 
 
 def test_rise_that_never_reaches_vout_fails():

@@ -60,18 +60,32 @@ def dead_time(t, lx, vout, pg, mn_off, stop, thresholds=DEFAULT):
 
 
 def _extrapolate(t, lx, vout, mn_off, conducts, thresholds):
-    floor = last_crossing(t, lx, thresholds.fit_floor * vout, rising=True,
+    window = _fit_window(t, lx, vout, mn_off, conducts, thresholds.fit_floor)
+    if window.size >= 2:
+        degree = 2 if window.size >= 3 else 1
+        return _fit_crossing(t, lx, vout, window, conducts, degree)
+
+    # MP conducts before LX is well up. A line from the low floor reads the
+    # crossing up to 0.05 ns late, so the dead time reads early.
+    low = _fit_window(t, lx, vout, mn_off, conducts, thresholds.fit_floor_low)
+    if low.size < 2:
+        raise MeasureError(f"{max(window.size, low.size)} LX sample(s) above "
+                           f"{thresholds.fit_floor_low} * vout before MP "
+                           f"conduction at {conducts:.9g} s, too few to "
+                           f"extrapolate")
+    crossing, _ = _fit_crossing(t, lx, vout, low, conducts, 1)
+    return crossing, "linear from low floor"
+
+
+def _fit_window(t, lx, vout, mn_off, conducts, fraction):
+    floor = last_crossing(t, lx, fraction * vout, rising=True,
                           start=mn_off, stop=_just_after(conducts))
     if floor is None:
-        raise MeasureError(f"LX never rose through {thresholds.fit_floor} * "
-                           f"vout before MP conducted at {conducts:.9g} s")
+        return np.flatnonzero(np.zeros_like(t, dtype=bool))
+    return np.flatnonzero((t >= floor) & (t <= conducts))
 
-    window = np.flatnonzero((t >= floor) & (t <= conducts))
-    if window.size < 2:
-        raise MeasureError(f"{window.size} LX sample(s) between "
-                           f"{floor:.9g} s and MP conduction at "
-                           f"{conducts:.9g} s, too few to extrapolate")
-    degree = 2 if window.size >= 3 else 1
+
+def _fit_crossing(t, lx, vout, window, conducts, degree):
     method = "quadratic" if degree == 2 else "linear"
 
     # Fit in nanoseconds about the conduction start to keep it well scaled.
@@ -88,7 +102,7 @@ def _extrapolate(t, lx, vout, mn_off, conducts, thresholds):
         if root.real > x[0] and np.polyval(slope, root.real) > 0:
             ahead.append(root.real)
     if not ahead:
-        raise MeasureError(f"{method} fit of LX from {floor:.9g} s does not "
-                           f"reach vout ahead of MP conduction at "
+        raise MeasureError(f"{method} fit of LX from {t[window[0]]:.9g} s "
+                           f"does not reach vout ahead of MP conduction at "
                            f"{conducts:.9g} s")
     return conducts + min(ahead) * 1e-9, method

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 class Thresholds:
     vthp:            float = 0.35      # V
     fit_floor:       float = 0.3       # fraction of vout
+    fit_floor_low:   float = 0.1       # fraction of vout
     minimum_cycles:  int   = 13
     fallback_cycles: int   = 4
     idle_start:      float = 10e-6     # s after the cycle start
