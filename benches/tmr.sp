@@ -48,11 +48,16 @@ Cw    toff  0  3f
 * ----------------------------------------------------------------------------
 * Time step
 * ----------------------------------------------------------------------------
-* A sine on a capacitor holds the step near 0.1 ns from pon to toff,
-* because ngspice steps over the self-timed trip without it. It sets no
-* breakpoints, which would cost about five points a nanosecond.
-bstep step  0  v = v(pon)/v(vdd) * (1 - v(toff)/v(vdd)) * sin(6.28318531*time/3n)
+* Sines on capacitors set the step where ngspice would step over an edge
+* that the timer times itself: near 30 ps while the ramp nears th, near
+* 0.1 ns over the rest of pon, near 0.3 ns over the bias kick at en and
+* near 3 ns over the rest of en. At 200 ns steps th read up to 1 mV off
+* after its settling from en, 0.25 ns of on-time. They set no breakpoints,
+* which would cost about five points a nanosecond.
+bstep step  0  v = v(pon)/v(vdd) * (1 - v(toff)/v(vdd)) * (sin(6.28318531*time/3n) + exp(-((v(xdut.ramp) - v(xdut.th))/0.02)**2) * sin(6.28318531*time/1n))
 cstep step  0  1p
+bwin  win   0  v = (1 - v(pon)/v(vdd)) * (v(en)/v(vdd) * sin(6.28318531*time/100n) + v(xdut.kick)/v(vdd) * sin(6.28318531*time/10n))
+cwin  win   0  1p
 
 .option method=gear
 

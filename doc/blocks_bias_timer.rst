@@ -261,26 +261,29 @@ idd_off_na      0.28   0.21    0.52   0.62
 idd_dis_na      0.28   0.20    0.52   0.61
 =============== ====== ======= ====== ======
 
-The crossings of Vout and temperature at each process come from the same
-command with ``--at vdd=1.6,2.0 --at temp=0,70`` at tt, ss_cold and
-ff_hot (each keeps its R and C corner), run on 2026-12-22. ss at 1.6 V,
-0 C is ss_cold and ss at 2.0 V, 70 C is ss_hot, so those two columns repeat
-the table above. The figures are listed below.
+The bench sets its time step with sines on capacitors (doc/time_step.rst,
+section 4). The table above was taken with the earlier settings, which
+read the on-time at code 63 up to 2.1 ns long. The rows sweep Vout 1.6 and
+2.0 V and 0 and 70 C at tt, ss_cold and ff_hot, each with its R and C
+corner, so every process is covered. The sweep at ss_hot would repeat the
+one at ss_cold. The figures below come from ``signoff sim
+signoff/uluboost.toml tmr -j 2`` on the cells of commit 861878e with the
+new bench, 2026-12-23.
 
-=============== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
-Process         tt    tt    tt    tt    ss    ss    ff    ff    ff    limit
-Vout (V)        1.6   2.0   1.6   2.0   2.0   1.6   1.6   2.0   1.6
-Temperature (C) 0     0     70    70    0     70    0     0     70
-=============== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
-offset_ns       4.63  3.39  4.20  3.11  4.13  5.08  3.72  2.70  4.41  3 to 5
-step01_ns       1.88  1.94  2.03  2.06  1.90  1.99  1.97  1.97  2.29  1.6 to 2.4
-step12_ns       2.16  2.13  2.36  2.35  2.13  2.29  2.18  2.17  2.36  1.6 to 2.4
-step3132_ns     2.04  1.99  2.19  2.16  1.99  2.19  2.02  1.98  2.17  1.6 to 2.4
-step_ns         2.055 1.996 2.204 2.179 2.000 2.206 2.064 1.982 2.176 1.6 to 2.4
-max_ns          134.1 129.2 143.0 140.4 130.1 144.1 133.8 127.6 141.5 129 or more
-oneshot_ns      245.3 241.6 267.3 260.1 272.7 298.8 213.4 206.5 232.3 300 or less
-idd_off_na      0.21  0.46  0.24  0.50  0.49  0.24  0.22  0.43  0.36
-=============== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+=============== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ==========
+Process         tt    tt    tt    tt    ss    ss    ss    ss    ff    ff    ff    ff    limit
+Vout (V)        1.6   2.0   1.6   2.0   1.6   2.0   1.6   2.0   1.6   2.0   1.6   2.0
+Temperature (C) 0     0     70    70    0     0     70    70    0     0     70    70
+=============== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ==========
+offset_ns       4.61  3.42  4.22  3.17  5.52  4.15  5.07  3.88  3.76  2.75  4.41  3.35  3 to 5
+step01_ns       1.78  1.87  2.05  2.05  1.71  1.83  1.94  2.02  1.90  1.95  2.32  2.30  1.6 to 2.4
+step12_ns       2.12  2.12  2.34  2.36  2.06  2.10  2.29  2.33  2.16  2.16  2.34  2.35  1.6 to 2.4
+step3132_ns     2.11  2.04  2.18  2.18  2.16  2.05  2.22  2.17  2.03  1.99  2.15  2.13  1.6 to 2.4
+step_ns         2.057 1.998 2.204 2.180 2.052 2.002 2.204 2.183 2.066 1.983 2.178 2.150 1.6 to 2.4
+max_ns          134.2 129.3 143.1 140.5 134.8 130.3 143.9 141.4 133.9 127.7 141.6 138.8 129 or more
+oneshot_ns      245.3 241.6 267.3 260.1 276.8 272.7 298.8 293.2 213.5 206.5 232.3 221.4 300 or less
+idd_off_na      0.22  0.47  0.25  0.51  0.21  0.51  0.24  0.54  0.22  0.45  0.39  0.67
+=============== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== ==========
 
 benches/tmrcycles.sp runs five 20 us cycles at code 27 and Vin 100 mV
 with ulb_bias, ulb_seq, ulb_dly, the switches, the comparator and the
@@ -317,8 +320,9 @@ the other corners were not run.
 
 The following rows are not met on the schematic:
 
-- The code-0 on-time is 5.53 ns at ss_cold and 5.08 ns at ss, 1.6 V,
-  70 C, above 5 ns, and 2.70 ns at ff, 2.0 V, 0 C, below 3 ns. At
+- The code-0 on-time is 5.52 ns at ss_cold and 5.07 ns at ss, 1.6 V,
+  70 C, above 5 ns, and 2.75 ns at ff, 2.0 V, 0 C, below 3 ns (the table
+  of the new bench above). At
   1.6 V the input pair's tail sits about 1.1 V above VSS, which leaves
   less than 0.5 V across the boost resistor, so the comparator is slowest
   there. A probe at code 0 showed the ramp crossing the threshold 1.9 ns
@@ -334,13 +338,20 @@ The following rows are not met on the schematic:
   smallest spread that kept step01_ns at 1.6 ns or more was 2.64 ns. The
   runs and their figures are kept in the failure notes
   16_timer_comparator_headroom.rst and 17_timer_offset_third.rst.
-- Code 63 gives 127.6 ns at ff, 2.0 V, 0 C, 1.4 ns short of 129 ns,
+- Code 63 gives 127.7 ns at ff, 2.0 V, 0 C, 1.3 ns short of 129 ns,
   because the step follows the diffusion's temperature coefficient
   (1.98 ns at 0 C) and the offset is lowest there. A threshold resistor of
   2 x 830 um met the row (129.1 ns) but raised step12_ns at ff_hot to
-  2.41 ns, so it was not kept. At 70 C step12_ns exceeds the average step
-  by 0.15 ns to 0.25 ns, and that excess must come down before the step can
-  be trimmed up.
+  2.41 ns with the earlier bench settings, so it was not kept.
+
+step12_ns read up to 2.44 ns (tt, 2.0 V, 70 C) with the earlier bench
+settings, against 2.37 ns in the reference run and 2.36 ns with the new
+settings, so that row is met now. The ramp itself is about 8% slower below
+0.1 V than near the top of its swing (0.19 ns/mV against 0.174 ns/mV in a
+probe at tt, 2.0 V, 70 C). That fits the depletion and junction
+capacitance of the MOS ramp capacitor to the substrate, which is largest
+near 0 V, but the parts were not separated in a run. It is why the steps
+at the lowest codes stay 0.1 to 0.2 ns above the average step.
 
 The one-shot is met everywhere, but at ss, 1.6 V, 70 C it is 298.8 ns,
 within 1.2 ns of its limit.

@@ -178,3 +178,40 @@ active window during the on-time. With the hold cells of ulb_cmp the
 converter runs keep the option (section 1). The dead-time bench has no
 controller and leaves it out, because at trtol 3 it moved the 150 mV dead
 time at ff_hot to +0.296 ns against +0.215 ns in the reference.
+
+4. The timer bench
+==================
+
+The timer bench (benches/tmr.sp) has no controller, so ngspice's own
+truncation-error control applies, with the same blind spots: the ramp is a
+straight line until the comparator trips, and th settles from VSS over the
+1 us from en to pon with a time constant of about 190 ns. The earlier
+settings (a 3 ns sine over pon, 200 ns maximum step elsewhere) took th at
+pon up to 1 mV low, and the on-time at code 63 read up to 2.1 ns long. The
+bench now has a 3 ns sine over pon, a 1 ns sine while the ramp is within
+about 20 mV of th, a 10 ns sine over the bias kick of the timer at en and a
+100 ns sine over the rest of en. A 50 ns sine over en without the kick
+term still read th 1 mV high at code 32 (ss, 1.6 V, 70 C), because the end
+of the kick sets how far the DAC gate has come when the kick lets go.
+
+The table below compares both settings with a reference that has a 1 ns
+maximum step everywhere and a 0.1 ns sine over pon. The runs are probe
+decks made from the bench's run folders (``signoff sim
+signoff/uluboost.toml tmr``, cells of commit 861878e, 2026-12-23), in ns.
+
+=================== ========= ======== ======== ======== ========== ==========
+Run                 offset    step01   step12   step3132 max        Points
+=================== ========= ======== ======== ======== ========== ==========
+tt, 2.0 V, 70 C
+Earlier settings    3.01      1.97     2.44     2.12     141.7      3,701
+New settings        3.17      2.05     2.36     2.18     140.5      5,754
+Reference           3.17      2.07     2.37     2.15     140.5
+ss, 1.6 V, 70 C
+Earlier settings    4.91      1.99     2.27     2.22     146.0      3,540
+New settings        5.07      1.94     2.29     2.22     143.9      6,378
+Reference           5.08      1.94     2.29     2.18     143.9
+=================== ========= ======== ======== ======== ========== ==========
+
+The new settings agree with the reference within 0.04 ns. The bench
+prints its figures to 0.01 ns. The reference takes about 130,000 points
+for the six cycles.
