@@ -65,11 +65,13 @@ C {sky130_stdcells/and2_1.sym} 700 1320 0 0 {name=XC3 VGND=VSS VNB=VSS VPB=VDD V
 C {lab_pin.sym} 640 1300 0 0 {name=l35 lab=noff}
 C {lab_pin.sym} 640 1340 0 0 {name=l36 lab=cd1b}
 C {lab_pin.sym} 760 1320 0 1 {name=l37 lab=clear}
-C {sky130_stdcells/nand2_1.sym} 700 1540 0 0 {name=XD1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 640 1520 0 0 {name=l38 lab=cmp_valid}
-C {lab_pin.sym} 640 1560 0 0 {name=l38a lab=pgok}
-C {lab_pin.sym} 760 1540 0 1 {name=l39 lab=cvb}
+C {sky130_stdcells/o21ai_1.sym} 700 1540 0 0 {name=XD1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 620 1500 0 0 {name=l38 lab=cmp_valid}
+C {lab_pin.sym} 620 1540 0 0 {name=l38b lab=runb}
+C {lab_pin.sym} 620 1580 0 0 {name=l38a lab=pgok}
+C {lab_pin.sym} 780 1540 0 1 {name=l39 lab=cvb}
 T {damper only while MP is off, so a stray cmp_valid inside the on-time cannot end the active window} 850 1530 0 0 0.2 0.2 {}
+T {and always while run is low, because the hold cells of ulb_cmp power up in either state} 850 1560 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 700 1760 0 0 {name=XN1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 660 1760 0 0 {name=l40 lab=non_g}
 C {lab_pin.sym} 740 1760 0 1 {name=l41 lab=nd1}

@@ -6,16 +6,21 @@ Power switches, dead time, comparator and timing glue
 ==============
 
 MN is an nfet_01v8 of 2.4 mm in 480 fingers of 5 um, which gives about
-0.35 ohm at 1.6 V of gate drive. Its driver is a two-input NAND followed by
-three inverters with a taper of about five. The NAND takes NON after run
-gating and the sensed MP gate, so MN can only turn on while MP is off.
-Three clkdlybuf4s50_1 cells between the NAND and the taper turn MN off
-about 1.2 ns (tt) after noff starts the dead time, so that the pFET path,
-whose fixed part on the extracted ulb_dly is about 1.1 ns, can close MP as
-LX arrives at 150 mV. The cells are gate delays, so they follow the pFET
-path over the corners. The
-last pull-up is a pfet_01v8_hvt to keep the off-state leakage low, and the
-last pull-down returns to PGND.
+0.35 ohm at 1.6 V of gate drive. Its driver is a two-input NAND, a delay
+section and three inverters with a taper of about five. The NAND takes NON
+after run gating and the sensed MP gate, so MN can only turn on while MP
+is off.
+
+The delay section turns MN off through the same kinds of stages that close
+MP, so the two paths follow each other over supply, temperature and
+process. The NAND pull-up is a weak hvt device, so that its output a rises
+about as late as noff. a then discharges node r through MR and RD
+(res_high_po, about 30 kohm) against the gate capacitor MC, where the pFET
+path discharges x through the legs. Two nor2_1 cells and an inv_2 follow,
+loaded as the on-latch and the timer load qb and pon in ulb_dly, and the
+middle taper stage has an hvt pull-up like the p1 stage of ulb_psw. RD sets
+the 150 mV dead time. The last pull-up is a pfet_01v8_hvt to keep the
+off-state leakage low, and the last pull-down returns to PGND.
 
 MP is a pfet_01v8_hvt of 1.5 mm, about 3 ohm. Its conduction loss is small
 at the on-times of this converter, and the high threshold keeps the leakage
@@ -50,6 +55,38 @@ ss_hot              0.05 nA   0.23 nA   2.6 nA
 ff, 2.0 V, 37 C     0.04 nA   0.38 nA   8.3 nA
 ff_hot              0.43 nA   3.6 nA    31.8 nA
 =================== ========= ========= =========
+
+1.1 MN turn-off delay
+---------------------
+
+The table below gives, for one MN turn-off at 150 mV with six legs, the
+time from the MN gate falling through VDD/2 to MP gate-on, the RC time
+from a to r, and the dead-time error at 150 and 20 mV. The 150 mV error is
+taken against the LX crossing of the same run with no legs, because the
+fit of the dead-time bench failed where MP conducts before LX reaches
+0.3 Vout (it has a fallback since). The runs are the dead-time bench with
+a copy of its deck that saves the inner nodes (``signoff sim
+signoff/uluboost.toml dtedge --corner CORNER --samples 0``, with ``--at``
+for the crossings, 2026-12-23).
+
+=============== ============= ========= ============ ===========
+Setting         Gate-on after RC (ns)   150 mV error 20 mV error
+                MN off (ns)             (ns)         (ns)
+=============== ============= ========= ============ ===========
+tt              0.24          0.73      -0.17        +0.58
+ss_cold         0.28          0.86      -0.09        +1.65
+ss_hot          0.16          0.82      -0.31        +0.30
+ff_hot          0.38          0.65      -0.07        +0.30
+ss, 2.0 V, 0 C  0.18          0.79      -0.28        +0.62
+ss, 1.6 V, 27 C 0.24          0.86      -0.13        +1.33
+ss, 1.6 V, 70 C 0.22          0.87      -0.16        +0.94
+ff, 1.6 V, 0 C  0.38          0.65      +0.04        +0.86
+ff, 1.6 V, 70 C 0.48          0.67      +0.13        +0.51
+=============== ============= ========= ============ ===========
+
+The spread comes from the resistor corner of RD, since the leg ramp on x
+moves by less than 0.13 ns, and from the LX rise time, which grows from
+0.35 ns at 1.6 V to 0.47 ns at 2.0 V (doc/failures/27_mn_delay_tracking.rst).
 
 2. Dead-time element
 ====================
@@ -249,8 +286,10 @@ the strobe, the clear pulse at the NON falling edge, the damper enable
 (from cmp_valid to the next NON, only while the MP gate is high, held off
 for about 1.3 ns after NON falls so that the stale cmp_valid of the last
 cycle cannot pulse it) and the active window for the timer and the delay
-bias (run high and the damper off). Every input of ulb_seq is driven at all
-times, so no gate floats when the converter is disabled.
+bias (run high and the damper off). While run is low the damper is on
+whatever cmp_valid holds, because the hold cells of ulb_cmp power up in
+either state, and LX then sits at VIN. Every input of ulb_seq is driven at
+all times, so no gate floats when the converter is disabled.
 
 The strobe delay, the strobe width and the NON hold are set by chains of
 four clkdlybuf4s50_1 cells. The dlygate4sd3_1 cell is not used, because
