@@ -11,40 +11,10 @@ C {opin.sym} -300 80 0 0 {name=p3 lab=ibd}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=ibt}
 C {iopin.sym} -300 160 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
-W=2
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=n1}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pg}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {core mirror, long L for low VDD pull} 70 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=MP2
-W=2
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 380 30 0 1 {name=l5 lab=pg}
-C {lab_pin.sym} 340 0 0 0 {name=l6 lab=pg}
-C {lab_pin.sym} 380 -30 0 1 {name=l7 lab=VDD}
-C {lab_pin.sym} 380 0 0 1 {name=l8 lab=VDD}
-T {core diode, 50 nA} 430 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MN1
-W=2
+W=6
 L=2
-nf=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -55,11 +25,11 @@ C {lab_pin.sym} 740 -30 0 1 {name=l9 lab=n1}
 C {lab_pin.sym} 700 0 0 0 {name=l10 lab=n1}
 C {lab_pin.sym} 740 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 740 0 0 1 {name=l12 lab=VSS}
-T {core diode, weak inversion} 790 40 0 0 0.2 0.2 {}
+T {core diode, weak inversion, 3 units of 2 um for matching} 790 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 0 0 0 {name=MN2
-W=8
+W=24
 L=2
-nf=4
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -70,43 +40,28 @@ C {lab_pin.sym} 1100 -30 0 1 {name=l13 lab=pg}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=n1}
 C {lab_pin.sym} 1100 30 0 1 {name=l15 lab=s2}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 lab=VSS}
-T {4 units, lvt: dVth plus PTAT over R} 1150 40 0 0 0.2 0.2 {}
+T {12 units, lvt: dVth plus PTAT over R} 1150 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1440 0 0 0 {name=R1
-L=1400
+L=1300
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1440 -30 0 1 {name=l17 lab=s2}
 C {lab_pin.sym} 1440 30 0 1 {name=l18 lab=r1}
 C {lab_pin.sym} 1420 0 0 0 {name=l19 lab=VSS}
-T {core R, 2 x 1400 um} 1510 40 0 0 0.2 0.2 {}
+T {core R, 2 x 1300 um} 1510 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1800 0 0 0 {name=R2
-L=1400
+L=1300
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1800 -30 0 1 {name=l20 lab=r1}
 C {lab_pin.sym} 1800 30 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 240 0 0 {name=MPD
-W=4
-L=4
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l23 lab=ibd}
-C {lab_pin.sym} -20 240 0 0 {name=l24 lab=pg}
-C {lab_pin.sym} 20 210 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} 20 240 0 1 {name=l26 lab=VDD}
-T {ibd = 2 x core} 70 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 240 0 0 {name=MNT
-W=4
+W=11.88
 L=2
-nf=2
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -117,7 +72,7 @@ C {lab_pin.sym} 380 210 0 1 {name=l27 lab=ibt}
 C {lab_pin.sym} 340 240 0 0 {name=l28 lab=n1}
 C {lab_pin.sym} 380 270 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 380 240 0 1 {name=l30 lab=VSS}
-T {ibt = 2 x core} 430 280 0 0 0.2 0.2 {}
+T {ibt = 2 x core, 1.98 um fingers hold the first cut centre} 430 280 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 720 240 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 680 240 0 0 {name=l31 lab=en}
 C {lab_pin.sym} 760 240 0 1 {name=l32 lab=enb}
@@ -151,21 +106,6 @@ C {lab_pin.sym} 1420 240 0 0 {name=l38 lab=enb}
 C {lab_pin.sym} 1460 270 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1460 240 0 1 {name=l40 lab=VSS}
 T {off: n1 to VSS} 1510 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 240 0 0 {name=MPS
-W=2
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1820 270 0 1 {name=l41 lab=st}
-C {lab_pin.sym} 1780 240 0 0 {name=l42 lab=pg}
-C {lab_pin.sym} 1820 210 0 1 {name=l43 lab=VDD}
-C {lab_pin.sym} 1820 240 0 1 {name=l44 lab=VDD}
-T {running flag, core copy} 1870 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=MNS
 W=0.42
 L=0.15
@@ -186,7 +126,7 @@ C {lab_pin.sym} 300 500 0 0 {name=l50 lab=st}
 C {lab_pin.sym} 420 480 0 1 {name=l51 lab=kick}
 C {sky130_fd_pr/nfet_01v8.sym} 720 480 0 0 {name=MNK
 W=0.42
-L=1
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -196,28 +136,13 @@ model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 740 450 0 1 {name=l52 lab=pg}
 C {lab_pin.sym} 700 480 0 0 {name=l53 lab=kick}
-C {lab_pin.sym} 740 510 0 1 {name=l54 lab=VSS}
+C {lab_pin.sym} 740 510 0 1 {name=l54 lab=n1}
 C {lab_pin.sym} 740 480 0 1 {name=l55 lab=VSS}
-T {kick, L=1 limits the surge} 790 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 480 0 0 {name=MPR
-W=2
-L=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1100 510 0 1 {name=l56 lab=det}
-C {lab_pin.sym} 1060 480 0 0 {name=l57 lab=pg}
-C {lab_pin.sym} 1100 450 0 1 {name=l58 lab=VDD}
-C {lab_pin.sym} 1100 480 0 1 {name=l59 lab=VDD}
-T {0.8 x core, beats the replica above about 60% of final} 1150 520 0 0 0.2 0.2 {}
+T {kick ties pg to n1, so the core starts near its final current} 790 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 480 0 0 {name=MNR
-W=4
+W=12
 L=2
-nf=2
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -230,16 +155,16 @@ C {lab_pin.sym} 1460 510 0 1 {name=l62 lab=sr}
 C {lab_pin.sym} 1460 480 0 1 {name=l63 lab=VSS}
 T {replica of MN2 at half size, extra R sets trip} 1510 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1800 480 0 0 {name=R3
-L=1540
+L=1430
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1800 450 0 1 {name=l64 lab=sr}
 C {lab_pin.sym} 1800 510 0 1 {name=l65 lab=r3}
 C {lab_pin.sym} 1780 480 0 0 {name=l66 lab=VSS}
-T {replica R, 4 x 1540 um} 1870 520 0 0 0.2 0.2 {}
+T {replica R, 4 x 1430 um, scaled with the core R} 1870 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 720 0 0 {name=R4
-L=1540
+L=1430
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -247,7 +172,7 @@ C {lab_pin.sym} 0 690 0 1 {name=l67 lab=r3}
 C {lab_pin.sym} 0 750 0 1 {name=l68 lab=r4}
 C {lab_pin.sym} -20 720 0 0 {name=l69 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 360 720 0 0 {name=R5
-L=1540
+L=1430
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -255,7 +180,7 @@ C {lab_pin.sym} 360 690 0 1 {name=l70 lab=r4}
 C {lab_pin.sym} 360 750 0 1 {name=l71 lab=r5}
 C {lab_pin.sym} 340 720 0 0 {name=l72 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 720 720 0 0 {name=R6
-L=1540
+L=1430
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -308,7 +233,7 @@ C {lab_pin.sym} 720 930 0 1 {name=l89 lab=det}
 C {lab_pin.sym} 720 990 0 1 {name=l90 lab=VSS}
 T {est. wire on det} 790 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1080 960 0 0 {name=R7
-L=1540
+L=1430
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -422,25 +347,10 @@ C {lab_pin.sym} 340 1440 0 0 {name=l103b lab=enb}
 C {lab_pin.sym} 380 1470 0 1 {name=l103c lab=VSS}
 C {lab_pin.sym} 380 1440 0 1 {name=l103d lab=VSS}
 T {off: outputs to VSS, the loads would leave them floating} 70 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1440 0 0 {name=MPQ
-W=2
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 740 1470 0 1 {name=l104a lab=lag}
-C {lab_pin.sym} 700 1440 0 0 {name=l104b lab=pg}
-C {lab_pin.sym} 740 1410 0 1 {name=l104c lab=qs}
-C {lab_pin.sym} 740 1440 0 1 {name=l104d lab=VDD}
-T {core copy} 790 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 1440 0 0 {name=MNQ
-W=4
+W=12
 L=2
-nf=2
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -480,9 +390,9 @@ device="wire estimate"}
 C {lab_pin.sym} 0 1650 0 1 {name=l108a lab=lag}
 C {lab_pin.sym} 0 1710 0 1 {name=l108b lab=VSS}
 T {est. wire on lag} 70 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1680 0 0 {name=MPQS
+C {sky130_fd_pr/pfet_01v8.sym} 0 1920 0 0 {name=MP1_1
 W=0.42
-L=0.15
+L=7.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -490,8 +400,366 @@ pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 380 1710 0 1 {name=l109a lab=qs}
-C {lab_pin.sym} 340 1680 0 0 {name=l109b lab=filt}
-C {lab_pin.sym} 380 1650 0 1 {name=l109c lab=VDD}
-C {lab_pin.sym} 380 1680 0 1 {name=l109d lab=VDD}
-T {lag check draws no current once ready is up} 430 1720 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1890 0 1 {name=ls1 lab=VDD}
+C {lab_pin.sym} -20 1920 0 0 {name=ls2 lab=pg}
+C {lab_pin.sym} 20 1950 0 1 {name=ls3 lab=mp1_1}
+C {lab_pin.sym} 20 1920 0 1 {name=ls4 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1920 0 0 {name=MP1_2
+W=0.42
+L=7.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 380 1890 0 1 {name=ls5 lab=mp1_1}
+C {lab_pin.sym} 340 1920 0 0 {name=ls6 lab=pg}
+C {lab_pin.sym} 380 1950 0 1 {name=ls7 lab=mp1_2}
+C {lab_pin.sym} 380 1920 0 1 {name=ls8 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1920 0 0 {name=MP1_3
+W=0.42
+L=7.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 740 1890 0 1 {name=ls9 lab=mp1_2}
+C {lab_pin.sym} 700 1920 0 0 {name=ls10 lab=pg}
+C {lab_pin.sym} 740 1950 0 1 {name=ls11 lab=mp1_3}
+C {lab_pin.sym} 740 1920 0 1 {name=ls12 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 1920 0 0 {name=MP1_4
+W=0.42
+L=7.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1100 1890 0 1 {name=ls13 lab=mp1_3}
+C {lab_pin.sym} 1060 1920 0 0 {name=ls14 lab=pg}
+C {lab_pin.sym} 1100 1950 0 1 {name=ls15 lab=n1}
+C {lab_pin.sym} 1100 1920 0 1 {name=ls16 lab=VDD}
+T {core mirror, 4 units W 0.42 L 7.5 in series, strong inversion for matching} 1150 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2160 0 0 {name=MP2_1
+W=0.42
+L=7.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 2130 0 1 {name=ls17 lab=VDD}
+C {lab_pin.sym} -20 2160 0 0 {name=ls18 lab=pg}
+C {lab_pin.sym} 20 2190 0 1 {name=ls19 lab=mp2_1}
+C {lab_pin.sym} 20 2160 0 1 {name=ls20 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2160 0 0 {name=MP2_2
+W=0.42
+L=7.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 380 2130 0 1 {name=ls21 lab=mp2_1}
+C {lab_pin.sym} 340 2160 0 0 {name=ls22 lab=pg}
+C {lab_pin.sym} 380 2190 0 1 {name=ls23 lab=mp2_2}
+C {lab_pin.sym} 380 2160 0 1 {name=ls24 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 720 2160 0 0 {name=MP2_3
+W=0.42
+L=7.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 740 2130 0 1 {name=ls25 lab=mp2_2}
+C {lab_pin.sym} 700 2160 0 0 {name=ls26 lab=pg}
+C {lab_pin.sym} 740 2190 0 1 {name=ls27 lab=mp2_3}
+C {lab_pin.sym} 740 2160 0 1 {name=ls28 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 2160 0 0 {name=MP2_4
+W=0.42
+L=7.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1100 2130 0 1 {name=ls29 lab=mp2_3}
+C {lab_pin.sym} 1060 2160 0 0 {name=ls30 lab=pg}
+C {lab_pin.sym} 1100 2190 0 1 {name=ls31 lab=pg}
+C {lab_pin.sym} 1100 2160 0 1 {name=ls32 lab=VDD}
+T {core diode, 50 nA, same units} 1150 2200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MPD_1
+W=0.84
+L=7.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=ls33 lab=VDD}
+C {lab_pin.sym} -20 2400 0 0 {name=ls34 lab=pg}
+C {lab_pin.sym} 20 2430 0 1 {name=ls35 lab=mpd_1}
+C {lab_pin.sym} 20 2400 0 1 {name=ls36 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2400 0 0 {name=MPD_2
+W=0.84
+L=7.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 380 2370 0 1 {name=ls37 lab=mpd_1}
+C {lab_pin.sym} 340 2400 0 0 {name=ls38 lab=pg}
+C {lab_pin.sym} 380 2430 0 1 {name=ls39 lab=mpd_2}
+C {lab_pin.sym} 380 2400 0 1 {name=ls40 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 720 2400 0 0 {name=MPD_3
+W=0.84
+L=7.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 740 2370 0 1 {name=ls41 lab=mpd_2}
+C {lab_pin.sym} 700 2400 0 0 {name=ls42 lab=pg}
+C {lab_pin.sym} 740 2430 0 1 {name=ls43 lab=mpd_3}
+C {lab_pin.sym} 740 2400 0 1 {name=ls44 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 2400 0 0 {name=MPD_4
+W=0.84
+L=7.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1100 2370 0 1 {name=ls45 lab=mpd_3}
+C {lab_pin.sym} 1060 2400 0 0 {name=ls46 lab=pg}
+C {lab_pin.sym} 1100 2430 0 1 {name=ls47 lab=ibd}
+C {lab_pin.sym} 1100 2400 0 1 {name=ls48 lab=VDD}
+T {ibd = 2 x core, two units in parallel} 1150 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2640 0 0 {name=MPS_1
+W=0.42
+L=7.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 2610 0 1 {name=ls49 lab=VDD}
+C {lab_pin.sym} -20 2640 0 0 {name=ls50 lab=pg}
+C {lab_pin.sym} 20 2670 0 1 {name=ls51 lab=mps_1}
+C {lab_pin.sym} 20 2640 0 1 {name=ls52 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2640 0 0 {name=MPS_2
+W=0.42
+L=7.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 380 2610 0 1 {name=ls53 lab=mps_1}
+C {lab_pin.sym} 340 2640 0 0 {name=ls54 lab=pg}
+C {lab_pin.sym} 380 2670 0 1 {name=ls55 lab=st}
+C {lab_pin.sym} 380 2640 0 1 {name=ls56 lab=VDD}
+T {running flag, two units end the kick early} 430 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2880 0 0 {name=MPR_1
+W=0.42
+L=7.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 2850 0 1 {name=ls57 lab=VDD}
+C {lab_pin.sym} -20 2880 0 0 {name=ls58 lab=pg}
+C {lab_pin.sym} 20 2910 0 1 {name=ls59 lab=mpr_1}
+C {lab_pin.sym} 20 2880 0 1 {name=ls60 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 360 2880 0 0 {name=MPR_2
+W=0.42
+L=7.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 380 2850 0 1 {name=ls61 lab=mpr_1}
+C {lab_pin.sym} 340 2880 0 0 {name=ls62 lab=pg}
+C {lab_pin.sym} 380 2910 0 1 {name=ls63 lab=mpr_2}
+C {lab_pin.sym} 380 2880 0 1 {name=ls64 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 720 2880 0 0 {name=MPR_3
+W=0.42
+L=7.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 740 2850 0 1 {name=ls65 lab=mpr_2}
+C {lab_pin.sym} 700 2880 0 0 {name=ls66 lab=pg}
+C {lab_pin.sym} 740 2910 0 1 {name=ls67 lab=mpr_3}
+C {lab_pin.sym} 740 2880 0 1 {name=ls68 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 2880 0 0 {name=MPR_4
+W=0.42
+L=7.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1100 2850 0 1 {name=ls69 lab=mpr_3}
+C {lab_pin.sym} 1060 2880 0 0 {name=ls70 lab=pg}
+C {lab_pin.sym} 1100 2910 0 1 {name=ls71 lab=mpr_4}
+C {lab_pin.sym} 1100 2880 0 1 {name=ls72 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 2880 0 0 {name=MPR_5
+W=0.42
+L=7.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1460 2850 0 1 {name=ls73 lab=mpr_4}
+C {lab_pin.sym} 1420 2880 0 0 {name=ls74 lab=pg}
+C {lab_pin.sym} 1460 2910 0 1 {name=ls75 lab=det}
+C {lab_pin.sym} 1460 2880 0 1 {name=ls76 lab=VDD}
+T {0.8 x core, five units} 1510 2920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3120 0 0 {name=MPQ_1
+W=0.42
+L=7.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 3090 0 1 {name=ls77 lab=VDD}
+C {lab_pin.sym} -20 3120 0 0 {name=ls78 lab=qg}
+C {lab_pin.sym} 20 3150 0 1 {name=ls79 lab=mpq_1}
+C {lab_pin.sym} 20 3120 0 1 {name=ls80 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 360 3120 0 0 {name=MPQ_2
+W=0.42
+L=7.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 380 3090 0 1 {name=ls81 lab=mpq_1}
+C {lab_pin.sym} 340 3120 0 0 {name=ls82 lab=qg}
+C {lab_pin.sym} 380 3150 0 1 {name=ls83 lab=mpq_2}
+C {lab_pin.sym} 380 3120 0 1 {name=ls84 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 720 3120 0 0 {name=MPQ_3
+W=0.42
+L=7.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 740 3090 0 1 {name=ls85 lab=mpq_2}
+C {lab_pin.sym} 700 3120 0 0 {name=ls86 lab=qg}
+C {lab_pin.sym} 740 3150 0 1 {name=ls87 lab=mpq_3}
+C {lab_pin.sym} 740 3120 0 1 {name=ls88 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 3120 0 0 {name=MPQ_4
+W=0.42
+L=7.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1100 3090 0 1 {name=ls89 lab=mpq_3}
+C {lab_pin.sym} 1060 3120 0 0 {name=ls90 lab=qg}
+C {lab_pin.sym} 1100 3150 0 1 {name=ls91 lab=lag}
+C {lab_pin.sym} 1100 3120 0 1 {name=ls92 lab=VDD}
+T {core copy, its gate is parked at VDD once ready is up} 1150 3160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3360 0 0 {name=MNQG
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 3330 0 1 {name=ls93 lab=qg}
+C {lab_pin.sym} -20 3360 0 0 {name=ls94 lab=filtb}
+C {lab_pin.sym} 20 3390 0 1 {name=ls95 lab=pg}
+C {lab_pin.sym} 20 3360 0 1 {name=ls96 lab=VSS}
+T {connects the lag copy to pg until ready} 70 3400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 3360 0 0 {name=MPQU
+W=0.42
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 380 3330 0 1 {name=ls97 lab=VDD}
+C {lab_pin.sym} 340 3360 0 0 {name=ls98 lab=filtb}
+C {lab_pin.sym} 380 3390 0 1 {name=ls99 lab=qg}
+C {lab_pin.sym} 380 3360 0 1 {name=ls100 lab=VDD}
+T {weak, so pg is not pulled up while MNQG opens} 430 3400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 3360 0 0 {name=MPQE
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 740 3330 0 1 {name=ls101 lab=VDD}
+C {lab_pin.sym} 700 3360 0 0 {name=ls102 lab=en}
+C {lab_pin.sym} 740 3390 0 1 {name=ls103 lab=qg}
+C {lab_pin.sym} 740 3360 0 1 {name=ls104 lab=VDD}
+T {off: qg to VDD} 790 3400 0 0 0.2 0.2 {}

@@ -10,43 +10,60 @@ Bias and on-time timer (first cut)
 
 The core is a self-biased current reference of about 50 nA per branch.
 Its NMOS diode (nfet_01v8) and the degenerated device (nfet_01v8_lvt,
-four units, sources on 2.8 mm of res_high_po_0p35) set the resistor
-voltage to the threshold difference of the two device types plus a PTAT
-term from the 1:4 ratio. The threshold difference falls with temperature
-and the PTAT term rises, so the core current is nearly flat from 0 C to
-70 C. A 1:1 PMOS mirror closes the loop.
+four times the diode's width, sources on 2.6 mm of res_high_po_0p35) set
+the resistor voltage to the threshold difference of the two device types
+plus a PTAT term from the 1:4 ratio. The threshold difference falls with
+temperature and the PTAT term rises, so the core current is nearly flat
+from 0 C to 70 C. A 1:1 PMOS mirror closes the loop.
 
 Both outputs are twice the core current. ibd is sourced by a PMOS copy and
 is meant for the NMOS diode of the delay element. ibt is sunk by an NMOS
 copy from the timer's PMOS diode.
 
-When en is low, the PMOS gate is pulled to VDD, the NMOS gate, ibd and ibt
-are pulled to VSS, and every branch is off. At en rising, a start-up flag
-node is released from VSS and a kick transistor pulls the PMOS gate down
-until a small copy of the core current charges the flag. The kick path
-carries no current after start-up. The kick leaves ibd at several
-microamps for about 100 ns, and the current then falls back to its final
-value from above.
+Every PMOS device on the gate line pg is built from one unit, a pfet_01v8
+of W 0.42 um and L 7.5 um. The core pair, its copies and the ibd source
+are four units in series (L 30 um), and ibd has two such stacks in
+parallel. At 50 nA a stack runs in strong inversion, where a threshold
+error moves the current far less than in the weak inversion of the first
+cut's mirror (W 2 um to 4 um, L 4 um). The comparison copies use the same
+unit, so they track the core over the corners. The NMOS devices on n1 keep
+L 2 um and have three times the width of the first cut, in fingers of
+2 um. Section 1.4 gives the share of each device in the spread of ibd and
+ibt.
+
+When en is low, pg is pulled to VDD, n1, ibd and ibt are pulled to VSS,
+and every branch is off. At en rising, a start-up flag node (st) is
+released from VSS and the kick transistor MNK ties pg to n1 until a
+two-unit copy of the core current charges st. With pg tied to n1, the
+stacks and the NMOS diodes share the supply, so the core leaves the kick
+below its final current at every corner and approaches it from below. The
+kick path carries no current after start-up. A kick to VSS, as in the
+first cut, left the long stacks at up to seven times the final current,
+and settling then took 12 us to 21 us at tt in scratch runs.
 
 ready is set by a filtered flag. Two comparisons decide whether the filter
 capacitor may charge:
 
-- At det, a PMOS copy of 0.8 times the core current (MPR) is set against a
-  half-size replica of the degenerated branch (MNR) on its own resistor.
-  The replica follows n1 only weakly, so the copy wins only when the core
-  current is above roughly 60% of its final value.
+- At det, a copy of 0.8 times the core current (MPR, five units in series)
+  is set against a half-size replica of the degenerated branch (MNR) on its
+  own resistor. The replica follows n1 only weakly, so the copy wins only
+  when the core current is above roughly 60% of its final value.
 - At lag, one core copy (MPQ) is set against twice the NMOS diode (MNQ).
-  lag is high while n1 trails the PMOS gate, which is the case while the
-  kick or a slow start holds the PMOS gate low.
+  lag is high while n1 trails pg, which is the case while a slow start
+  holds pg low.
 
 While det is high and lag is low, MPF charges the 1.3 pF MIM capacitor CF
 through 4.6 mm of res_high_po_0p35. Otherwise MNF discharges it at once.
-The RC time of about 5 us outlasts the start-up surge. ready is the
-filtered flag gated with en. Once the filter has tripped, MNH adds one more
-resistor unit (R7) to the replica, which lowers the trip point for
-hysteresis, and MPQS switches the lag comparison off. A glitch on en
-discharges the filter and restarts the core, so ready returns only after a
-full start-up.
+The RC time is about 5 us. ready is the filtered flag gated with en. Once
+the filter has tripped, MNH adds one more resistor unit (R7) to the
+replica, which lowers the trip point for hysteresis, and the lag copy is
+switched off. MPQ is switched off at its gate: MNQG disconnects the gate
+(qg) from pg and the weak MPQU then pulls it to VDD. In scratch runs,
+cutting MPQ at its source or drain moved its channel charge onto pg and
+stepped ibd by 6% to 13% after ready, and a strong MPQU pulled pg up
+through MNQG before it had opened. MPQE holds qg at VDD while en is low. A
+glitch on en discharges the filter and restarts the core, so ready returns
+only after a full start-up.
 
 1.2 Ports
 ---------
@@ -64,89 +81,195 @@ VDD    inout     Supply, 1.6 V to 2.0 V
 VSS    inout     Ground
 ====== ========= ====================================================
 
-1.3 Measured figures
+1.3 Devices
+-----------
+
+The table below lists the devices that set the currents and the
+comparisons. Switches and logic are minimum size (W 0.42 um, L 0.15 um)
+unless listed.
+
+======== ============= ================================ ==============================
+Device   Type          Size (um)                        Function
+======== ============= ================================ ==============================
+MP1      pfet_01v8     4 units in series                core mirror into MN1
+MP2      pfet_01v8     4 units in series                core diode (pg)
+MPD      pfet_01v8     4 units in series, 2 in parallel ibd, twice the core
+MPS      pfet_01v8     2 units in series                start flag st
+MPR      pfet_01v8     5 units in series                det copy, 0.8 times the core
+MPQ      pfet_01v8     4 units in series                lag copy, gate qg
+MN1      nfet_01v8     W 6 (3 x 2), L 2                 core diode (n1)
+MN2      nfet_01v8_lvt W 24 (12 x 2), L 2               degenerated core device
+MNT      nfet_01v8     W 11.88 (6 x 1.98), L 2          ibt, twice the core
+MNR      nfet_01v8_lvt W 12 (6 x 2), L 2                det replica, half of MN2
+MNQ      nfet_01v8     W 12 (6 x 2), L 2                lag reference, twice MN1
+MNK      nfet_01v8     W 0.42, L 4                      kick, pg to n1
+MPQU     pfet_01v8     W 0.42, L 2                      parks qg at VDD after ready
+MPQE     pfet_01v8     W 0.42, L 1                      qg to VDD while en is low
+R1, R2   res_high_po   0.35 x 1300 each                 core resistor
+R3 to R7 res_high_po   0.35 x 1430 each                 replica resistor and hysteresis
+======== ============= ================================ ==============================
+
+The resistors were shortened from 1400 um and 1540 um, and the MNT fingers
+from 2 um, to bring ibd and ibt back within 3% of the first cut at every
+corner. The wider NMOS devices and the stacks together had lowered both
+currents by about 7%.
+
+1.4 Measured figures
 --------------------
 
 The figures come from the testbench benches/bias.sp, run with ``signoff
-sim build/scratch/bias/bias.toml bias --corner CORNER`` on 2026-12-22 on
-the schematic netlist. The scratch configuration holds the four corners
-of the sign-off.
-Every node starts at 0 V and en rises at 1 us. Settling is counted from en
-crossing VDD/2 to the last time ibd leaves a 5% band around its value at
-60 us. ready_frac is ibd at the rise of ready divided by that final value,
-and ready_drops counts the falls of ready after its first rise. idd is the
-whole supply current at 60 us, including the ibt load on the same supply.
+sim build/scratch/bias.toml bias --corner CORNER`` on 2026-12-23 on the
+schematic netlist. The scratch configuration holds the four corners of
+the sign-off. Every node starts at 0 V and en rises at 1 us. Settling is
+counted from en crossing VDD/2 to the last time ibd leaves a 5% band
+around its value at 60 us. ready_frac is ibd at the rise of ready divided
+by that final value, and ready_drops counts the falls of ready after its
+first rise. idd is the whole supply current at 60 us, including the ibt
+load on the same supply.
 
 The nominal figures at the four corners are given below.
 
 ========== ========= ======== ========== ====== ====== ======
 Corner     settle_us ready_us ready_frac ibd_na ibt_na idd_na
 ========== ========= ======== ========== ====== ====== ======
-tt         1.36      3.76     1.0005     98.6   104.9  321.6
-ss_cold    1.40      4.51     1.0017     87.5   90.3   282.2
-ss_hot     1.64      4.76     1.0003     87.4   97.9   289.1
-ff_hot     1.37      3.01     1.0013     111.4  121.8  368.8
+tt         7.32      7.23     0.948      99.4   106.1  325.0
+ss_cold    10.66     10.69    0.951      88.6   89.4   283.6
+ss_hot     5.51      7.02     0.973      86.5   95.5   284.9
+ff_hot     3.83      4.58     0.967      110.7  124.3  371.5
 ========== ========= ======== ========== ====== ====== ======
 
 The same bench was run with ``--samples 30`` at the four corners and at
 the supply and temperature pairs that the corners do not cover (``--at
 vdd=1.6 --at temp=0`` and so on). The table gives the range over the 30
-samples. ready rose in every sample and never fell.
+samples and the standard deviation of ibd and ibt over their mean. ready
+rose in every sample and never fell.
 
-=================== ============ ============ ================ ===========
-Corner              settle_us    ready_us     ready_frac       ready_drops
-=================== ============ ============ ================ ===========
-tt                  1.29 to 1.43 3.52 to 4.08 1.0004 to 1.0008 0
-ss_cold             1.32 to 1.48 4.18 to 4.92 1.0009 to 1.0059 0
-ss_hot              1.55 to 1.73 4.47 to 5.12 1.0003 to 1.0005 0
-ff_hot              1.29 to 1.44 2.81 to 3.25 1.0009 to 1.0022 0
-ff, 1.6 V, 0 C      1.09 to 1.20 2.77 to 3.25 1.0008 to 1.0019 0
-ff, 1.6 V, 70 C     1.31 to 1.47 3.01 to 3.55 1.0009 to 1.0019 0
-ss, 2.0 V, 0 C      1.29 to 1.44 4.15 to 4.75 1.0003 to 1.0006 0
-=================== ============ ============ ================ ===========
+=================== ============ ============ ============== ======== ========
+Corner              settle_us    ready_us     ready_frac     ibd (%)  ibt (%)
+=================== ============ ============ ============== ======== ========
+tt                  7.23 to 7.74 7.04 to 7.63 0.941 to 0.956 2.16     4.05
+ss_cold             10.5 to 11.1 10.4 to 11.2 0.943 to 0.959 2.17     4.34
+ss_hot              5.27 to 5.95 6.76 to 7.37 0.968 to 0.978 2.14     3.77
+ff_hot              3.41 to 4.30 4.41 to 4.82 0.958 to 0.974 2.51     4.11
+ff, 1.6 V, 0 C      7.62 to 8.23 7.22 to 7.79 0.934 to 0.950 2.19     4.28
+ff, 1.6 V, 70 C     8.29 to 8.62 6.93 to 7.53 0.922 to 0.939 2.56     4.16
+ss, 2.0 V, 0 C      6.51 to 6.80 6.91 to 7.60 0.957 to 0.968 2.14     4.31
+=================== ============ ============ ============== ======== ========
 
-The margin of the det comparison was taken from a scratch copy of the
-cell with det split into its two sides, each held at VDD/2 after start-up
-(``signoff sim build/scratch/bias/bias.toml probe --samples 30`` at the
-same seven conditions, 2026-12-22). The copy exceeded the replica at the
-final current by a factor of 1.46 to 2.00 over all 210 samples, so the
-comparison trips at roughly 50% to 70% of the final current.
+With ``--samples 100`` at tt and ff_hot the spread of ibd is 1.80% and
+2.02%, and that of ibt 3.69% and 3.52%, so the first 30 samples read about
+a fifth high. The first cut gave 6.1%, 6.6%, 5.8% and 5.7% for ibd and
+8.3%, 8.9%, 7.7% and 7.8% for ibt over the same 30 samples at the four
+corners (same command on the first-cut netlist, 2026-12-23).
+
+The dead-time bench was run with 30 samples on both cuts (``signoff sim
+build/scratch/dt.toml dtedge --corner tt,ss_cold,ff_hot --samples 30``, a
+scratch configuration with the drawn delay element, 2026-12-23). The table
+gives the mean, the standard deviation and the greatest value of the
+dead-time error in ns, each cell with the first cut's figure before this
+cut's. With the first cut, 2 of the 30 runs at ss_cold
+failed in the 150 mV edge, so its ss_cold figures cover 28 samples.
+
+========== ========= ============= ============= =============
+Corner     Vin (mV)  Mean          Sigma         Greatest
+========== ========= ============= ============= =============
+tt         20        0.933, 0.767  0.277, 0.166  1.62, 1.10
+ss_cold    20        1.951, 1.628  0.365, 0.223  2.98, 2.22
+ff_hot     20        0.661, 0.580  0.252, 0.158  1.25, 0.82
+tt         150       0.106, 0.069  0.076, 0.052  0.27, 0.18
+ss_cold    150       0.027, -0.051 0.096, 0.070  0.28, 0.17
+ff_hot     150       0.236, 0.222  0.059, 0.038  0.36, 0.28
+========== ========= ============= ============= =============
+
+The 20 mV error at ss_cold still reaches 2.22 ns against the +2 ns limit,
+and every 20 mV spread is above the 0.13 ns that the dead-time budget
+allows.
+
+The share of each device group was found by a least-squares fit of the
+relative ibd and ibt of 100 samples at tt against the threshold offset
+that the kit drew for each device (a scratch copy of the bench that prints
+every device's delvto, ``signoff sim build/scratch/bias.toml biasdv
+--corner tt --samples 100 --schematic``, 2026-12-23). The fit leaves
+0.05% of ibd and 0.12% of ibt unexplained. The shares in % are given
+below.
+
+====== ===== =====
+Group  ibd   ibt
+====== ===== =====
+MP2    1.33  1.26
+MPD    0.73  0.05
+MN1    0.67  3.11
+MN2    0.54  0.54
+MP1    0.29  1.27
+MNT    0.00  1.71
+====== ===== =====
 
 The temperature and supply behaviour of ibd was taken from the same
 testbench at tt with ``--at vdd=1.6,1.8,2.0 --at temp=0,27,70`` on
-2026-12-22. The values are in nA.
+2026-12-23. The values are in nA. ibd rises by 3.0% from 1.6 V to 2.0 V at
+27 C, against 3.2% in the first cut.
 
 ======= ===== ===== =====
 VDD     0 C   27 C  70 C
 ======= ===== ===== =====
-1.6 V   98.0  97.0  94.7
-1.8 V   99.6  98.6  96.2
-2.0 V   101.2 100.1 97.7
+1.6 V   99.7  97.9  94.3
+1.8 V   101.3 99.4  95.8
+2.0 V   102.7 100.8 97.1
 ======= ===== ===== =====
 
-1.4 Notes
+1.5 Notes
 ---------
 
-ready rises 2.8 us to 5.1 us after en, so it is sampled at the first CLK
-rising edge after enable in the converter runs, where en rises 10 us
-before that edge.
+ready rises 4.4 us to 11.2 us after en. In the converter runs en rises
+10 us before the first CLK rising edge, so at ss_cold ready can miss that
+edge and the search then starts one cycle later. The first cut took 2.8 us
+to 5.1 us. The stacks put more gate area on pg and have less
+transconductance at 50 nA than the short mirror, so the loop settles more
+slowly. Stacks of 40 um settled in 17.0 us at ss_cold (nominal, scratch
+variant, 2026-12-23) and were not kept.
+
+The timer bench starts the bias 10 us before the first timer cycle. Its
+figures with the first cut and with this cut are given below, in ns for
+times and in nA for the supply (``signoff sim build/scratch/bias.toml tmr
+--corner tt,ss_cold``, 2026-12-23).
+
+=========== ========= ========= ============== ==============
+Figure      tt, first tt, this  ss_cold, first ss_cold, this
+=========== ========= ========= ============== ==============
+offset_ns   3.61      3.59      5.30           5.57
+step01_ns   1.90      2.05      1.81           1.68
+step12_ns   2.29      2.29      2.11           2.16
+step3132_ns 2.11      2.13      2.11           2.06
+step_ns     2.100     2.116     2.083          2.102
+max_ns      135.9     136.9     136.5          138.0
+idd_avg_na  378.6     400.6     252.6          266.8
+oneshot_ns  251.1     251.1     276.8          276.8
+=========== ========= ========= ============== ==============
+
+The longer on-time at code 63 and the higher timer supply come from the
+larger NMOS devices on n1. A scratch cut with the first-cut NMOS devices
+and the same PMOS stacks moved the timer's figures by at most 0.3 ns, but
+gave 1.96% for ibd and 6.6% for ibt at tt over 100 samples (2026-12-23).
 
 Under the planted fault tests/faults/bias_kick_polarity.patch, which
-removes the kick at enable, the core creeps up from a mid-rail PMOS gate.
-The lag comparison then holds ready low until the current has settled.
-The fault gives settle_us of 25.3 at tt and 20.8 at ss_hot, so
-bias_startup fails, but only 14.8 at ss_cold and 15.5 at ff_hot
-(``signoff sim build/scratch/bias/bias.toml bias --corner
-tt,ss_cold,ss_hot,ff_hot`` on the patched copy, 2026-12-22).
+removes the kick at enable, the core no longer creeps up, because the
+long stacks leak too little at a mid-rail pg. ibd stays below 20 nA at
+every corner, the bench prints no settling time and ready never rises
+(``signoff sim build/scratch/fault.toml bias --corner
+tt,ss_cold,ss_hot,ff_hot`` on the patched copy, 2026-12-23). The patch
+still applies, 60 lines earlier than written.
 
 The det comparison stays on after ready is up and costs about 40 nA at
-tt. A scratch variant that latched the filter and switched
-both branches off at once saved 20 nA at tt, but the charge moved by the
-switches kicked ibd to 133% of its final value 4 us after en and stretched
-settle_us to 4.7 us at tt and 5.9 us at ss_hot.
+tt. A scratch variant of the first cut that latched the filter and
+switched both branches off at once saved 20 nA at tt, but the charge moved
+by the switches kicked ibd to 133% of its final value 4 us after en.
 
-The supply current at ff_hot (369 nA) is above the 0.35 uA budget. The
-budget holds at tt, ss_cold and ss_hot.
+The supply current at ff_hot (371 nA) is above the 0.35 uA budget. The
+budget holds at tt, ss_cold and ss_hot. The disabled current of the whole
+IP (benches/idis.sp) is 1.24, 0.57, 2.86 and 32.0 nA at tt, ss_cold,
+ss_hot and ff_hot, against 1.23, 0.55, 2.65 and 31.9 nA with the first
+cut (``signoff sim build/scratch/bias.toml idis --corner
+tt,ss_cold,ss_hot,ff_hot``, 2026-12-23).
 
 2. ulb_tmr
 ==========
