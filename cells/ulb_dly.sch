@@ -4,42 +4,41 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {input diode, long for matching, stays under 0.8 V for the bias output} 150 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MB2 W=9.4 L=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MB2[2:0] W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l5 lab=b3}
 C {lab_pin.sym} -20 220 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 20 250 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 220 0 1 {name=l8 lab=VSS}
-T {about 2 uA, inside the active window only. Shorter than MB1, because a larger MB2 kicks ib at each window start and ib recovers slowly on 100 nA} 150 210 0 0 0.2 0.2 {}
+T {three units, 24 times ib, inside the active window only. Few units, because each start of the window kicks ib through their channel charge and ib recovers slowly on 100 nA} 150 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MB3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l9 lab=b2}
 C {lab_pin.sym} -20 440 0 0 {name=l10 lab=en}
 C {lab_pin.sym} 20 470 0 1 {name=l11 lab=b3}
 C {lab_pin.sym} 20 440 0 1 {name=l12 lab=VSS}
 T {enable on the drain side, so that the source of MB2 never moves} 150 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MB4 W=16 L=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MB4[1:0] W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l13 lab=b2}
 C {lab_pin.sym} -20 660 0 0 {name=l14 lab=b2}
 C {lab_pin.sym} 20 630 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 20 660 0 1 {name=l16 lab=VDD}
-T {fold, wide so that it and the leg diode fit in 1.6 V at ss_cold} 150 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MB5 W=32 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+T {fold, long for a low gm/I, still in saturation with the leg diode at 1.6 V, ss_cold} 150 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MB5[3:0] W=4.2 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 910 0 1 {name=l17 lab=vb}
 C {lab_pin.sym} -20 880 0 0 {name=l18 lab=b2}
 C {lab_pin.sym} 20 850 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 20 880 0 1 {name=l20 lab=VDD}
-T {times 2, about 4.4 uA into the leg diode} 150 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MB6 W=0.8 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {2.1 times MB4, about 5.8 uA into the leg diode at tt. The extra 0.2 um of width sets the 20 mV delay with four M0 units} 150 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MB6U[1:0] W=0.8 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l21 lab=vb}
 C {lab_pin.sym} -20 1100 0 0 {name=l22 lab=vb}
-C {lab_pin.sym} 20 1130 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 20 1130 0 1 {name=l23 lab=vbm}
 C {lab_pin.sym} 20 1100 0 1 {name=l24 lab=VSS}
-T {leg diode, one unit of the leg row} 150 1090 0 0 0.2 0.2 {}
+T {leg diode, four units of the leg row, two in series and two in parallel. It has the current density of one unit and four times the area, which halves its share of the M0 mismatch} 150 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 1760 0 0 {name=MB6L[1:0] W=0.8 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 1730 0 1 {name=l256 lab=vbm}
+C {lab_pin.sym} 3480 1760 0 0 {name=l257 lab=vb}
+C {lab_pin.sym} 3520 1790 0 1 {name=l258 lab=VSS}
+C {lab_pin.sym} 3520 1760 0 1 {name=l259 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1320 0 0 {name=CB1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1290 0 0 {name=l25 lab=vb}
 C {lab_pin.sym} 0 1350 0 0 {name=l26 lab=VSS}
@@ -140,11 +139,27 @@ C {lab_pin.sym} 1340 880 0 0 {name=l96 lab=toff}
 C {lab_pin.sym} 1340 920 0 0 {name=l97 lab=done}
 C {lab_pin.sym} 1460 880 0 1 {name=l98 lab=r}
 T {reset-dominant on-latch} 1550 870 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_1.sym} 1400 1100 0 0 {name=XL2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1340 1080 0 0 {name=l99 lab=x}
-C {lab_pin.sym} 1340 1120 0 0 {name=l100 lab=r}
-C {lab_pin.sym} 1460 1100 0 1 {name=l101 lab=s}
-T {trip detector and set gate} 1550 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4200 0 0 0 {name=MSR W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 4220 30 0 1 {name=l240 lab=sm}
+C {lab_pin.sym} 4180 0 0 0 {name=l241 lab=r}
+C {lab_pin.sym} 4220 -30 0 1 {name=l242 lab=VDD}
+C {lab_pin.sym} 4220 0 0 1 {name=l243 lab=VDD}
+T {set gate from own devices, in place of a kit NOR whose high-threshold pull-up made the swing of x nearly independent of VDD. The x pair trips near 0.4 VDD at every corner and is long for matching. MSR is high threshold, because it is off whenever r holds the latch reset} 4350 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 220 0 0 {name=MSX W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 250 0 1 {name=l244 lab=s}
+C {lab_pin.sym} 4180 220 0 0 {name=l245 lab=x}
+C {lab_pin.sym} 4220 190 0 1 {name=l246 lab=sm}
+C {lab_pin.sym} 4220 220 0 1 {name=l247 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 440 0 0 {name=MNX W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 410 0 1 {name=l248 lab=s}
+C {lab_pin.sym} 4180 440 0 0 {name=l249 lab=x}
+C {lab_pin.sym} 4220 470 0 1 {name=l250 lab=VSS}
+C {lab_pin.sym} 4220 440 0 1 {name=l251 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 660 0 0 {name=MNR W=0.65 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 630 0 1 {name=l252 lab=s}
+C {lab_pin.sym} 4180 660 0 0 {name=l253 lab=r}
+C {lab_pin.sym} 4220 690 0 1 {name=l254 lab=VSS}
+C {lab_pin.sym} 4220 660 0 1 {name=l255 lab=VSS}
 C {sky130_stdcells/nor2_1.sym} 1400 1320 0 0 {name=XL3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1340 1300 0 0 {name=l102 lab=s}
 C {lab_pin.sym} 1340 1340 0 0 {name=l103 lab=pon_l}
@@ -209,6 +224,47 @@ T {delayed noff for the precharge} 2950 870 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 2800 660 0 0 {name=XE1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2760 660 0 0 {name=l144 lab=en}
 C {lab_pin.sym} 2840 660 0 1 {name=l145 lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=MB1A W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 -30 0 1 {name=l200 lab=ib}
+C {lab_pin.sym} 3480 0 0 0 {name=l201 lab=ib}
+C {lab_pin.sym} 3520 30 0 1 {name=l202 lab=st1}
+C {lab_pin.sym} 3520 0 0 1 {name=l203 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 220 0 0 {name=MB1B W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 190 0 1 {name=l204 lab=st1}
+C {lab_pin.sym} 3480 220 0 0 {name=l205 lab=ib}
+C {lab_pin.sym} 3520 250 0 1 {name=l206 lab=st2}
+C {lab_pin.sym} 3520 220 0 1 {name=l207 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 440 0 0 {name=MB1C W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 410 0 1 {name=l208 lab=st2}
+C {lab_pin.sym} 3480 440 0 0 {name=l209 lab=ib}
+C {lab_pin.sym} 3520 470 0 1 {name=l210 lab=st3}
+C {lab_pin.sym} 3520 440 0 1 {name=l211 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 660 0 0 {name=MB1D W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 630 0 1 {name=l212 lab=st3}
+C {lab_pin.sym} 3480 660 0 0 {name=l213 lab=ib}
+C {lab_pin.sym} 3520 690 0 1 {name=l214 lab=st4}
+C {lab_pin.sym} 3520 660 0 1 {name=l215 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 880 0 0 {name=MB1E W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 850 0 1 {name=l216 lab=st4}
+C {lab_pin.sym} 3480 880 0 0 {name=l217 lab=ib}
+C {lab_pin.sym} 3520 910 0 1 {name=l218 lab=st5}
+C {lab_pin.sym} 3520 880 0 1 {name=l219 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 1100 0 0 {name=MB1F W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 1070 0 1 {name=l220 lab=st5}
+C {lab_pin.sym} 3480 1100 0 0 {name=l221 lab=ib}
+C {lab_pin.sym} 3520 1130 0 1 {name=l222 lab=st6}
+C {lab_pin.sym} 3520 1100 0 1 {name=l223 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 1320 0 0 {name=MB1G W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 1290 0 1 {name=l224 lab=st6}
+C {lab_pin.sym} 3480 1320 0 0 {name=l225 lab=ib}
+C {lab_pin.sym} 3520 1350 0 1 {name=l226 lab=st7}
+C {lab_pin.sym} 3520 1320 0 1 {name=l227 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 1540 0 0 {name=MB1H W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 1510 0 1 {name=l228 lab=st7}
+C {lab_pin.sym} 3480 1540 0 0 {name=l229 lab=ib}
+C {lab_pin.sym} 3520 1570 0 1 {name=l230 lab=VSS}
+C {lab_pin.sym} 3520 1540 0 1 {name=l231 lab=VSS}
+T {input diode, eight MB2 units in series, for a low gm/I at 100 nA. The stack still raises the ratio by about 3 % from 0 to 70 C} 3650 -10 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=noff}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=sw6}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=sw5}

@@ -97,50 +97,90 @@ MSW pulls the common source node w to VSS and x is discharged by M0 and the
 legs that the decoder selects. MPRE turns off two gate delays after noff
 (through noffd) and is 4 um wide, so that it supplies the channel charge
 that the legs draw from x as w falls, and x does not rise far above VDD. A
-NOR gate detects x and sets the on-latch, which drives the first two pFET
-driver stages. The delay is C V / I, with
-the trip point a fraction of VDD and the leg current mirrored from
-ulb_bias ibd, which is nearly flat in temperature.
+set gate of own devices detects x and sets the on-latch, which drives the
+first two pFET driver stages. The delay is C V / I. The set gate trips at
+about 0.4 VDD at every corner, so the swing of x is a fixed fraction of
+VDD, and the leg current is a copy of ulb_bias ibd through mirrors built
+from equal units.
 
 2.1 Leg bias
 ------------
 
-ib enters the diode MB1 (100 nA). MB2 copies about 2 uA into the PMOS fold
-MB4, and MB5 returns twice that into the leg diode MB6. The enable switch
-MB3 sits in the drain of MB2, so that the source and the gate charge of MB2
-do not move at the start of each active window. In the sizing runs the
-delay at 0 legs after the 1 us from NON rising to noff rising lay within
-0.03 ns (tt) and 0.15 ns (ss_cold) of its value after 5 us. CB1 (MIM, 30 um by 30 um)
-holds vb against the charge that the legs draw when w falls.
+ib enters the diode MB1, a stack of eight units of W 1 um and L 4 um
+(100 nA). MB2, three of the same units in parallel, copies 24 times that
+(2.8 uA at tt) into the PMOS fold MB4, and MB5 returns 2.1 times the fold
+current into the leg diode MB6 (5.8 uA at tt). MB6 is four units, two in
+series and two in parallel, so it has the current density of one unit and
+four times its area, and M0 carries 4.2 times its current (24.4 uA at tt)
+because of the series pair. The long stack keeps gm/I at the output of the
+first mirror low, and MB1 and MB2 share one unit, so their ratio no longer
+rests on the L 8 to L 4 pair of the first drawn version. The stack still
+raises the ratio by about 3 % from 0 to 70 C, against 0.3 % for a stack of
+two. MB4 and MB5 share L 8 um. The enable switch MB3 sits in the drain of
+MB2, so that the source and the gate charge of MB2 do not move at the start
+of each active window. CB1 (MIM, 30 um by 30 um) holds vb against the
+charge that the legs draw when w falls.
+
+At each start of the active window the channel charge of MB2 lifts ib by
+104 mV, and ib is still 0.6 mV high when noff rises 1 us later (tt). The
+delay at 0 legs after the 1 us window is 0.09 ns (tt) and 0.06 ns
+(ss_cold) shorter than after a 5 us window, against 0.03 and 0.15 ns in
+the first drawn version. The stack sits at 0.73 V at tt and 0.77 V at
+ss_cold, 0 C, which is the compliance that ulb_bias must give ibd.
+
+The figures of this section come from scratch benches of
+build/scratch/dlyh2.toml, run with `signoff sim build/scratch/dlyh2.toml
+BENCH --corner CORNER` on 2026-12-23: chain (DC of the mirrors alone, and
+an earlier version of it with stacks of one to twelve units), diag (inner
+nodes of the dly bench) and d0 against d05 (0 legs, 1 us and 5 us
+windows).
 
 While en is low (disabled, or outside the active window) every bias node is
 tied to a rail: MTP pulls b2 to VDD, and MTB and MTX pull vb and x to VSS.
 noffd is high whenever en is low, so MTX never fights MPRE.
 
-2.2 Current sources
--------------------
+2.2 Current sources and set gate
+--------------------------------
 
 M0, the seven legs and the leg diode are built from one unit, an nfet_01v8
-of W 0.8 um and L 3 um. The area matches M0 to MB6, the small width keeps
-the drain load on x low, and L sets the channel charge that a leg draws
-from x when it starts. The table below gives the devices of the element.
+of W 0.8 um and L 3 um. The small width keeps the drain load on x low, and
+L sets the channel charge that a leg draws from x and vb when it starts.
+A larger unit was tried and rejected (section 2.6), so the area for
+matching went into the leg diode instead. The table below gives the
+devices of the element.
 
-=========== ======================== ========================================
-Device      Size                     Function
-=========== ======================== ========================================
-MB1         W 1, L 8                 input diode, 100 nA
-MB2         W 9.4, L 4, nf 2         about 2 uA, shorter than MB1 to keep the
-                                     gate load on ib small
-MB4, MB5    W 16 and 32, L 4         PMOS fold, one to two
-MB6         one unit                 leg diode, about 4.4 uA
-M0          four units               always on, sets the 20 mV delay
-MC1 to MC7  four units each          legs, switched in the source by MS1 to
-                                     MS7 (W 2, L 0.15)
-MSW         W 10, L 0.15             starts the delay with noff
-MPRE        W 4, L 0.15, hvt         precharge, off with noffd
-MTP, MTB,   W 0.42, L 0.15           off-state ties of b2, vb and x
+=========== ============================ ====================================
+Device      Size (um)                    Function
+=========== ============================ ====================================
+MB1A to H   eight of W 1, L 4 in series  input diode, 100 nA
+MB2         three of W 1, L 4            24 times ib, 2.8 uA at tt
+MB3         W 2, L 0.15                  enable, in the drain of MB2
+MB4         two of W 4, L 8              fold diode
+MB5         four of W 4.2, L 8           2.1 times MB4
+MB6         four units, 2 by 2           leg diode, 5.8 uA at tt
+M0          four units                   always on, sets the 20 mV delay
+MC1 to MC7  four units each              legs, switched in the source by MS1
+                                         to MS7 (W 2, L 0.15)
+MSW         W 10, L 0.15                 starts the delay with noff
+MPRE        W 4, L 0.15, hvt             precharge, off with noffd
+MSX         W 2, L 0.5, lvt              set gate, pull-up on x
+MSR         W 2.5, L 0.15, hvt           set gate, pull-up on r, in series
+MNX         W 4, L 0.5                   set gate, pull-down on x
+MNR         W 0.65, L 0.15               set gate, pull-down on r
+MTP, MTB,   W 0.42, L 0.15               off-state ties of b2, vb and x
 MTX
-=========== ======================== ========================================
+=========== ============================ ====================================
+
+The set gate is the NOR of x and r of the on-latch. It replaces a
+sky130_fd_sc_hd__nor2_1, whose two high-threshold pull-ups in series
+switched only once x was a threshold below VDD, so that the swing of x
+hardly grew with VDD. With a low-threshold pull-up against a standard
+nFET, both of L 0.5 um, the gate alone trips at 0.36 to 0.40 VDD on a
+ramp of 0.23 V/ns (the slope that M0 gives) at 1.6 V at each process
+between 0 and 70 C (scratch bench ramp of build/scratch/dlyh2.toml,
+2026-12-23), with a gain that holds at 1.6 V, and the set path is one
+gate shorter. MSR is a high-threshold device because it is off whenever r
+holds the latch reset.
 
 2.3 On-latch
 ------------
@@ -155,108 +195,231 @@ of a cycle cannot set the latch.
 
 layout/ulb_dly.tcl draws the block in Magic from the kit's device
 generators and sky130_fd_sc_hd cells, and writes build/layout/ulb_dly.mag.
-The 39 units (M0, the legs, the diode, a dummy at each end and one on
-either side of each M0 pair) stand in one row, turned by 90 degrees so that
-the row is 74 um long. Each leg has two
-units on each side of the diode in mirrored order, so that every leg and M0
-share the centroid of the diode. x runs on metal2 straight over the
-drains. All other nets reach the switches, the mirror and the logic through
-a channel of metal3 tracks, and the set path of the latch runs on short
-tracks over the logic. The block measures 9,180 um2, most of it the
-channel and CB1. doc/ulb_dly_layout.png shows the layout.
+The 42 units (M0, the legs, the four diode units, a dummy at each end and
+one on either side of each M0 pair) stand in one row, turned by 90 degrees
+so that the row is 80 um long. Each leg has two units on each side of the
+diode in mirrored order, so that every leg and M0 share the centroid of
+the diode. The two series units of the diode next to its centre take
+their drain to the middle node on metal1 beside the unit, under the x
+bus.
+The number of M0 units is the variable m0_units of the script, which
+splits them on both sides of the diode. x runs on metal2 straight over the
+drains. All other nets reach the switches, the mirror, the set gate and
+the logic through a channel of metal3 tracks, and the set path of the
+latch runs on short tracks over the logic. The units of MB1 are joined on
+metal1, and the set-gate pFETs share the n-well of MPRE. The block
+measures 234.7 um by 49.3 um (11,577 um2), most of it the channel and CB1.
+doc/ulb_dly_layout.png shows the layout.
 
 signoff/ulb_dly.toml checks the drawn block alone: DRC, LVS, the
 capacitance extraction and the locked row leg_resolution, on
 benches/dly.sp (ulb_dly alone, kit inverters on noff, run and en, the first
 two stages of ulb_psw and 2 pF on the MP gate, 100 nA into ib). The planted
 fault tests/faults/ulb_dly_leg_cut.patch cuts leg 7 from its source, and
-LVS catches it. `signoff run signoff/ulb_dly.toml` gave SIGNOFF PASS on
-2026-12-22. Its extraction puts 37 fF of wiring on x.
+LVS catches it. `signoff run -j 2 signoff/ulb_dly.toml` gave SIGNOFF PASS
+on 2026-12-23. Its extraction puts 43 fF of wiring on x.
 
 2.5 Delay for each leg count
 ----------------------------
 
 The delay from noff rising to pdrv falling on the extracted block is given
 below in ns, from benches/dly.sp (tt, ss_cold and ff_hot from `signoff run
-signoff/ulb_dly.toml`, ss_hot from `signoff sim build/scratch/dly.toml dly
---corner ss_hot`, 2026-12-22).
+-j 2 signoff/ulb_dly.toml`, ss_hot from `signoff sim
+build/scratch/dlyh2.toml dly --corner ss_hot`, 2026-12-23).
 
 ===== ======== ========= ========= =========
 Legs  tt       ss_cold   ss_hot    ff_hot
 ===== ======== ========= ========= =========
-0     3.14     3.85      2.97      3.13
-1     2.45     3.07      2.31      2.41
-2     2.10     2.66      1.98      2.04
-3     1.89     2.43      1.78      1.83
-4     1.75     2.26      1.65      1.69
-5     1.65     2.14      1.56      1.60
-6     1.58     2.06      1.49      1.54
-7     1.53     2.00      1.44      1.49
+0     4.92     5.18      5.40      5.15
+1     3.03     3.40      3.27      3.08
+2     2.38     2.77      2.53      2.37
+3     2.05     2.46      2.16      2.02
+4     1.85     2.30      1.94      1.82
+5     1.73     2.22      1.80      1.69
+6     1.64     2.16      1.70      1.60
+7     1.58     2.12      1.63      1.53
 ===== ======== ========= ========= =========
 
-The smallest step (leg_resolution, at least 10 ps) is 53 ps at tt, 53 ps at
-ss_cold, 50 ps at ss_hot and 49 ps at ff_hot. The schematic alone has no
-wiring on x, and its delays are about half of these (1.37 ns at 0 legs and
-0.91 ns at 7 legs at tt), so every converter and dead-time run must use the
-extraction.
+The smallest step (leg_resolution, at least 10 ps) is 64 ps at tt, 40 ps at
+ss_cold, 73 ps at ss_hot and 65 ps at ff_hot, and at least 37 ps at every
+crossing of the next table. The schematic alone has no wiring on x, so
+every converter and dead-time run must use the extraction.
 
-2.6 Dead-time error
+2.6 Tracking of supply and temperature
+--------------------------------------
+
+The delay with n legs follows d(n) = F + K / (1 + n) within 0.02 ns at tt,
+ss_hot and ff_hot, and within 0.05 ns at ss_cold, where the delays with
+five to seven legs level off as vb sags under their channel charge. K is
+the part that scales with the inverse of the leg current and must be
+proportional to VDD and flat in temperature, because the LX rise time at
+20 mV grows by about 29 % from Vout 1.6 to 2.0 V and hardly moves with
+temperature. The table below gives F and K in ns, fitted by least squares
+over 0 to 7 legs, with an ideal 100 nA into ib (`signoff sim -j 2
+build/scratch/dlyh2.toml dly --corner C --at vdd=1.6,2.0 --at temp=0,70
+--samples 0` for C in tt, ss_cold and ff_hot, 2026-12-23). The corner's
+resistor and capacitor setting is kept.
+
+======== ====== ====== ====== ====== ====== ======
+Process  VDD    Temp   d0     d6     F      K
+======== ====== ====== ====== ====== ====== ======
+tt       1.6    0      4.77   1.80   1.31   3.47
+tt       1.6    70     4.61   1.78   1.31   3.31
+tt       2.0    0      5.33   1.59   0.97   4.36
+tt       2.0    70     5.22   1.61   1.00   4.23
+ss       1.6    0      5.18   2.16   1.62   3.55
+ss       1.6    70     4.95   2.10   1.59   3.35
+ss       2.0    0      5.51   1.69   1.06   4.46
+ss       2.0    70     5.40   1.70   1.08   4.33
+ff       1.6    0      4.54   1.66   1.19   3.36
+ff       1.6    70     4.45   1.71   1.25   3.19
+ff       2.0    0      5.22   1.54   0.93   4.30
+ff       2.0    70     5.15   1.60   1.00   4.15
+======== ====== ====== ====== ====== ====== ======
+
+From 1.6 to 2.0 V, K grows by 25.7 to 29.9 %, which is +0.6 % to +3.9 %
+from proportion (K / VDD within +-2.0 % of its mean at each process and
+temperature). From 0 to 70 C, K falls by 3.0 to 3.5 % at 2.0 V and by 4.8
+to 5.6 % at 1.6 V (within +-2.8 % of its mean). The first drawn version
+gave -24 % to -4 % from proportion and -16.5 % to -8.5 % in temperature in
+the same runs. About 3 % of the remaining temperature slope is the MB1
+stack (section 2.1), and most of the rest is the trip of the set gate,
+which rises by about 0.01 VDD from 0 to 70 C at 1.6 V. At tt and 1.8 V,
+F is 1.10 ns and K 3.83 ns.
+
+Under mismatch with an ideal ib, 30 samples of a scratch copy of the bench
+at 0 legs (`signoff sim -j 2 build/scratch/dlyh2.toml d0 --corner C
+--samples 30`, 2026-12-23) give a sigma of d0 of 0.066 ns at tt, 0.072 ns
+at ss_cold and 0.067 ns at ff_hot, against 0.118 ns at tt for the first
+drawn version and 0.090 ns with a leg diode of one unit. The spread from x
+crossing 0.44 VDD to pdrv, which holds the set gate, has a sigma of 0.017
+to 0.036 ns, the largest at ss_cold. The rest is the leg current. An
+estimate from the kit's mismatch coefficients and the sensitivity of each
+mirror gives about 1.0 % for the M0 to MB6 pair, 1.3 % for MB1 to MB2 and
+0.5 % for the fold, about 1.7 % in all. The target of 0.06 ns is not met.
+In prototype runs on an edited extraction a larger unit (W 1 um, L 4 um)
+drew so much channel charge from vb when the legs start that the delays
+with six and seven legs levelled off, a larger first mirror kicked ib for
+longer than the 1 us window allows, and 3.6 pF more on vb did not charge
+within the window on the present leg-diode current (d0 15 ns at tt).
+
+2.7 Dead-time error
 -------------------
 
 The dead-time error of one MN turn-off with the extracted ulb_dly in place
-is given below. It comes from a scratch copy of the dead-time bench of the
-first delivery (codes 1 and 2 at 20 mV with M0 alone, codes 37 and 38 at
-150 mV with six and seven legs), run on the current netlists of the other
-blocks with `signoff sim build/scratch/dly.toml dtedge --corner CORNER
---samples 0`, 2026-12-22.
+is given below in ns, from the dead-time bench of the project (the code
+pair that each corner's converter tracks, which decodes to M0 alone at
+20 mV and to six legs at 150 mV at every corner), run with
+`PYTHONPATH=python signoff sim signoff/uluboost.toml dtedge --corner
+CORNER --samples 0`, 2026-12-23.
 
-========= ============== ===============
-Corner    20 mV (ns)     150 mV (ns)
-========= ============== ===============
-tt        +0.08          +1.13 to +1.17
-ss_cold   +1.39          +1.80 to +1.88
-ss_hot    -0.26          +1.05 to +1.12
-ff_hot    -0.42          +0.95 to +1.00
-========= ============== ===============
+========= ============ =============
+Corner    20 mV        150 mV
+========= ============ =============
+tt        +0.77        +0.16
+ss_cold   +1.03        +0.11
+ss_hot    +1.38        +0.30
+ff_hot    +0.63        +0.29
+========= ============ =============
 
-At 20 mV every corner lies inside -1.0 to +2.0 ns. At 150 mV tt, ss_cold
-and ss_hot miss the +1.0 ns limit and ff_hot reaches it, because the fixed
-part of the extracted delay (the noff edge, the channel charge that the
-legs draw from x, and the set path) is about 1.1 ns at tt against 0.85 ns
-on the schematic of the first delivery, and it grows at ss_cold. With all
-seven legs the delay is 1.5 ns at tt, where the plan asks for 0.5 ns.
+Every corner lies inside the windows (-1.0 to +2.0 ns at 20 mV, -0.5 to
++1.0 ns at 150 mV). At 20 mV the spread over the corners fell from 1.13 ns
+(+0.63 to +1.76 ns in the sign-off run of 259763f) to 0.75 ns. The 20 mV
+delay can be re-centred with m0_units and the M0 bus of the schematic.
 
-Under mismatch (30 samples at tt, `signoff sim build/scratch/dly.toml
-dtedge --corner tt --samples 30`, 2026-12-22) the 20 mV error spreads from
--0.17 to +0.49 ns with a sigma of 0.157 ns, against 0.30 ns in the first
-delivery and the 0.13 ns that the budget asks for. The 150 mV error spreads
-from +1.05 to +1.33 ns (sigma 0.058 ns). ulb_dly alone with an ideal
-100 nA into ib gives a sigma of 0.069 ns of the delay at 0 legs
-(`signoff sim build/scratch/dly.toml dly --corner tt --samples 30`), so
-most of the remaining spread comes from the other blocks of the bench.
+The crossings of the corners in supply and temperature are given below in
+ns, from the same command with `--at vdd=V --at temp=T` (2026-12-23). The
+slow crossing at 1.6 V and 70 C now gives a figure at 150 mV. The resistor
+and capacitor crossings (`signoff sim tests/cases/crossings.toml dtedge
+--corner ss_lowrc,ff_highrc`) give +0.03 and -0.00 ns at ss_lowrc, where
+the first drawn version gave no figure at 150 mV, and +1.87 and +0.49 ns
+at ff_highrc, against +2.08 and +0.47 ns.
 
-2.7 Idle and disabled current
+========= ====== ====== ============ =============
+Process   VDD    Temp   20 mV        150 mV
+========= ====== ====== ============ =============
+ss        1.6    0      +1.03        +0.11
+ss        1.6    70     +0.95        +0.11
+ss        2.0    0      +1.46        +0.33
+ss        2.0    70     +1.39        +0.30
+ff        1.6    0      +0.22        -0.08
+ff        1.6    70     +0.26        +0.08
+ff        2.0    0      +0.62        +0.26
+ff        2.0    70     +0.63        +0.29
+========= ====== ====== ============ =============
+
+At each process and temperature the 20 mV error grows by 0.37 to 0.44 ns
+from 1.6 to 2.0 V. The same crossings with the ulb_dly of b75e36b (a
+scratch configuration that builds it from its committed schematic and
+script, 2026-12-23) gave +1.72, +0.99, +1.07 and +0.68 ns at ss (1.6 V
+0 C, 1.6 V 70 C, 2.0 V 0 C, 2.0 V 70 C) and +0.84, +0.43, +0.77 and
++0.57 ns at ff, so the spread over all crossings is about the same as
+before (+0.22 to +1.46 ns against +0.43 to +1.72 ns). Set against the
+change of d0 with an ideal ib (section 2.6), both versions show that the
+delay the bench asks for at 20 mV grows by less than 0.1 ns at ss and by
+about 0.3 ns at ff from 1.6 to 2.0 V, far less than the 29 % by which the
+sine law lengthens the LX rise. A delay proportional to VDD therefore now
+gives a slope in supply, and the largest remaining spread is between ss
+and ff at the same supply and temperature (about 0.8 ns), of which d0
+itself holds 0.6 ns, mostly in F.
+
+The 20 mV converter run (`signoff sim signoff/uluboost.toml conv20
+--corner CORNER`, 2026-12-23) puts LX 0.54 V above Vout at ss_cold and
+0.62 V at ss_hot after lock, with the dead time at +1.06 to +1.10 ns and
++1.46 to +1.47 ns, against at most 0.5 V (overshoot_20). The sign-off run
+of 259763f gave 0.74 V at ss_cold and 0.31 to 0.44 V at the other corners,
+so ss_hot now misses the row. With five M0 units (m0_units 5 and MC0[4:0]
+in a scratch build, DRC and LVS clean) d0 at tt is 4.18 ns and d6
+1.63 ns, and the 20 mV error is +0.01, +0.25, +0.46 and -0.11 ns at tt,
+ss_cold, ss_hot and ff_hot. conv20 at ss_hot then locks with the dead
+time at +0.53 to +0.55 ns and LX 0.24 V above Vout (the same commands on
+that build, 2026-12-23).
+
+Under mismatch (30 samples, the same command with `--samples 30`,
+2026-12-23) the errors spread as the table below gives.
+
+========= ====================== ======================
+Corner    20 mV                  150 mV
+========= ====================== ======================
+tt        +0.31 to +1.40 (0.220) +0.07 to +0.28 (0.046)
+ss_cold   +0.48 to +1.88 (0.286) -0.03 to +0.26 (0.080)
+ff_hot    +0.20 to +1.18 (0.197) +0.22 to +0.40 (0.038)
+========= ====================== ======================
+
+The figures in parentheses are sigmas. Every sample lies inside the
+windows, and at ss_cold sample 13 now gives a figure at 150 mV. The two
+errors move together from sample to sample, so most of the spread is
+likely to come from ibd of ulb_bias, which sets both. The sign-off run of
+259763f gave +0.35 to +1.62 ns and -0.09 to +0.26 ns at tt, and at
+ss_cold 11 of 29 samples above +2.0 ns at 20 mV.
+
+2.8 Idle and disabled current
 -----------------------------
 
 The VDD current of ulb_dly alone is given below in nA, averaged from 6 us
 to 10 us of a transient on the extracted block. In the idle case run is
-high, one active window ends at 1.3 us and ib keeps its 100 nA. In the
-disabled case run and en stay low and ib carries no current. The figures
-come from a scratch bench outside the project, `signoff sim
-build/scratch/dly.toml idle --corner CORNER`, 2026-12-22. ss_hot is ss at
-2.0 V and 70 C.
+high, one active window ends at 1.3 us, toff rises at 1.2 us and ib keeps
+its 100 nA. In the disabled case run and en stay low, noff stays high and
+ib carries no current. The figures come from a scratch bench outside the
+project, `signoff sim build/scratch/dlyh2.toml idle --corner CORNER`,
+2026-12-23. ss_hot is ss at 2.0 V and 70 C.
 
 ========= ========= ==========
 Corner    Idle      Disabled
 ========= ========= ==========
-tt        0.09      0.08
-ss_cold   0.06      0.06
-ss_hot    0.14      0.13
-ff_hot    0.59      0.38
+tt        0.09      0.07
+ss_cold   0.07      0.05
+ss_hot    0.14      0.12
+ff_hot    0.46      0.35
 ========= ========= ==========
 
-The first delivery drew 1.5 nA idle at tt and 32 nA at ff_hot in the same
-bench, most of it through MPRE, which now has the high threshold.
+The low-threshold MSX is off only while x is precharged, inside the MN
+on-time, so it adds nothing to these figures. Inside the active window the
+leg bias draws 8.6 uA at tt (2.8 uA through MB2 and 5.8 uA through MB6),
+against 6.6 uA in the first drawn version. In eff100 at tt the control
+power rose from 2.50 to 2.70 uW and the efficiency fell from 84.5 % to
+83.7 % (`signoff sim signoff/uluboost.toml eff100 --corner tt`, against
+the same command on the scratch build of b75e36b, 2026-12-23).
 
 3. Comparator
 =============

@@ -175,7 +175,7 @@ proc cell {type name x} {
 
 # x goes next to the leg row, alone, because its wiring adds to the delay.
 set nets {x - w y1 y2 y3 y4 y5 y6 y7 VSS VDD noff enb vb sw0 sw1 sw2 sw3 sw4 sw5 sw6
-          en ib b2 b3 toff run done pon pdrv runb nong block doneb}
+          en ib b2 b3 toff run done pon pdrv runb nong block doneb sm vbm}
 set ty 9.0
 foreach net [lreverse $nets] {
     if {$net ne "-"} {track $net $ty}
@@ -206,7 +206,14 @@ set unitcell [instance list celldef unit]
 select cell unit
 delete
 
-set order {d 1 2 3 4 5 6 7 1 2 3 4 5 6 7 d 0 0 d b d 0 0 d 7 6 5 4 3 2 1 7 6 5 4 3 2 1 d}
+# M0 units on both sides of the diode, the count that re-centres the 20 mV delay
+set m0_units 4
+
+# d dummy, 0 M0, 1 to 7 the legs, b and c the upper and lower diode units
+set m0_left [expr {($m0_units + 1) / 2}]
+set order {d 1 2 3 4 5 6 7 1 2 3 4 5 6 7 d}
+lappend order {*}[lrepeat $m0_left 0] d b c c b d {*}[lrepeat [expr {$m0_units - $m0_left}] 0]
+lappend order d 7 6 5 4 3 2 1 7 6 5 4 3 2 1 d
 set pitch 1.9
 set x0 10.0
 set ytop [expr {$row1 + 3.435}]
@@ -231,15 +238,25 @@ foreach unit $order {
         via2 $xg $ygv
     }
     switch $unit {
-        d - b   {set source VSS}
+        d - c   {set source VSS}
+        b       {set source vbm}
         0       {set source w}
         default {set source y$unit}
     }
     via1 $xs $ybot 1
     rect metal2 [expr {$xs - 0.13}] [expr {$row1 - 0.7}] [expr {$xs + 0.13}] $ybot
     stub4 $source $xs [expr {$row1 - 0.7}]
-    if {$unit ne "d" && $unit ne "b"} {
+    if {$unit in {0 1 2 3 4 5 6 7}} {
         via1 $xs $ytop 1
+    }
+    # the lower diode units reach vbm on metal1 beside the unit, under the x bus
+    if {$unit eq "c"} {
+        set xj [expr {$px - 0.315}]
+        rect metal1 [expr {$xj - 0.085}] [expr {$ytop - 0.13}] [expr {$px + 0.3}] [expr {$ytop + 0.13}]
+        rect metal1 [expr {$xj - 0.085}] [expr {$row1 - 0.6}] [expr {$xj + 0.085}] [expr {$ytop + 0.13}]
+        via1 $xj [expr {$row1 - 0.45}]
+        rect metal2 [expr {$xj - 0.13}] [expr {$row1 - 0.7}] [expr {$xj + 0.13}] [expr {$row1 - 0.45}]
+        stub4 vbm $xj [expr {$row1 - 0.7}]
     }
     incr i
 }
@@ -271,7 +288,6 @@ stub VDD 0.23 2.72
 set x 0.46
 set logic {
     or3_1   XL1 {{C done 0.26 1.16} {B toff 0.73 2.21 1} {A rst 1.2 1.16} {X r 2.07 2.0}}
-    nor2_1  XL2 {{B r 0.26 1.2} {Y s 0.68 0.55} {A x 1.12 1.2}}
     nor2_1  XL3 {{B pon_l 0.26 1.2} {Y qb 0.68 0.55} {A s 1.12 1.2}}
     nor2_1  XL4 {{B qb 0.26 1.2} {Y pon_l 0.68 0.55} {A r 1.12 1.2}}
     inv_2   XD1 {{A qb 0.25 1.2} {Y pon 0.73 1.9}}
@@ -305,11 +321,15 @@ stub VSS [expr {$x + 0.23}] 0.0
 
 set y2 1.0
 
-# precharge in its own n-well, next to the logic and the x drop
+# precharge and the set-gate pFETs in one n-well, next to the logic and the x drop
 set x [expr {$x + 3.0}]
 set xp $x
 set x [expr {[fet MPRE pfet 4 0.15 $x $y2 _hvt] + 2.4}]
 wire_up MPRE VDD x noffd 1
+set x [expr {[fet MSR pfet 2.5 0.15 $x $y2 _hvt] + 2.4}]
+wire_up MSR VDD sm r 1
+set x [expr {[fet MSX pfet 2 0.5 $x $y2 _lvt] + 2.4}]
+wire_up MSX sm s x 1
 rect nwell [expr {$xp - 0.6}] -0.4 $x 3.6
 ntap $xp 0.0 [expr {$x - 0.4}] 0.6
 rect metal1 [expr {$x - 1.0}] 0.14 [expr {$x - 0.6}] 0.7
@@ -320,13 +340,28 @@ set nx0 [expr {$x - 1.0}]
 
 set x [expr {[fet MTX nfet 0.42 0.15 $x $y2] + 1.6}]
 wire_up MTX VSS x enb 1
+set x [expr {[fet MNX nfet 4 0.5 $x $y2] + 1.6}]
+wire_up MNX VSS s x 1
+set x [expr {[fet MNR nfet 0.65 0.15 $x $y2] + 1.6}]
+wire_up MNR s VSS r 1
 
-set x [expr {[fet MB1 nfet 1 8 $x $y2] + 1.2}]
-wire_up MB1 VSS ib ib
-set x [expr {[fet MB2a nfet 4.7 4 $x $y2] + 1.2}]
-wire_up MB2a VSS b3 ib
-set x [expr {[fet MB2b nfet 4.7 4 $x $y2] + 1.2}]
-wire_up MB2b b3 VSS ib
+# input diode: eight units in series, joined on metal1
+for {set k 0} {$k < 8} {incr k} {
+    set name MB1[string index ABCDEFGH $k]
+    set x [expr {[fet $name nfet 1 4 $x $y2] + 1.2}]
+    lassign $geo($name) xl xr xg sdy gy
+    if {$k == 0} {pin1 ib $xl $sdy}
+    if {$k == 7} {pin1 VSS $xr $sdy}
+    if {$k > 0} {
+        rect metal1 [expr {$xprev - 0.13}] [expr {$sdy - 0.13}] [expr {$xl + 0.13}] [expr {$sdy + 0.13}]
+    }
+    pin1 ib $xg $gy
+    set xprev $xr
+}
+for {set k 0} {$k < 3} {incr k} {
+    set x [expr {[fet MB2$k nfet 1 4 $x $y2] + 1.2}]
+    if {$k % 2} {wire_up MB2$k b3 VSS ib} else {wire_up MB2$k VSS b3 ib}
+}
 set x [expr {[fet MB3 nfet 2 0.15 $x $y2] + 1.6}]
 wire_up MB3 b3 b2 en 1
 set x [expr {[fet MTB nfet 0.42 0.15 $x $y2] + 1.6}]
@@ -346,12 +381,12 @@ pin1 VSS [expr {$x - 0.4}] 0.7
 # pFET group in one n-well
 set x [expr {$x + 2.0}]
 set px0 $x
-for {set k 0} {$k < 4} {incr k} {
-    set x [expr {[fet MB4$k pfet 4 4 $x $y2] + 1.0}]
+for {set k 0} {$k < 2} {incr k} {
+    set x [expr {[fet MB4$k pfet 4 8 $x $y2] + 1.0}]
     wire_up MB4$k VDD b2 b2
 }
-for {set k 0} {$k < 8} {incr k} {
-    set x [expr {[fet MB5$k pfet 4 4 $x $y2] + 1.0}]
+for {set k 0} {$k < 4} {incr k} {
+    set x [expr {[fet MB5$k pfet 4.2 8 $x $y2] + 1.0}]
     wire_up MB5$k VDD vb b2
 }
 set x [expr {[fet MTP pfet 0.42 0.15 $x $y2] + 2.4}]
