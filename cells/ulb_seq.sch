@@ -67,11 +67,11 @@ C {lab_pin.sym} 640 1340 0 0 {name=l36 lab=cd1b}
 C {lab_pin.sym} 760 1320 0 1 {name=l37 lab=clear}
 C {sky130_stdcells/o21ai_1.sym} 700 1540 0 0 {name=XD1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 620 1500 0 0 {name=l38 lab=cmp_valid}
-C {lab_pin.sym} 620 1540 0 0 {name=l38b lab=runb}
+C {lab_pin.sym} 620 1540 0 0 {name=l38b lab=hold}
 C {lab_pin.sym} 620 1580 0 0 {name=l38a lab=pgok}
 C {lab_pin.sym} 780 1540 0 1 {name=l39 lab=cvb}
 T {damper only while MP is off, so a stray cmp_valid inside the on-time cannot end the active window} 850 1530 0 0 0.2 0.2 {}
-T {and always while run is low, because the hold cells of ulb_cmp power up in either state} 850 1560 0 0 0.2 0.2 {}
+T {and from run low until the first NON, because the hold cells of ulb_cmp power up in either state} 850 1560 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 700 1760 0 0 {name=XN1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 660 1760 0 0 {name=l40 lab=non_g}
 C {lab_pin.sym} 740 1760 0 1 {name=l41 lab=nd1}
@@ -122,3 +122,12 @@ T {Cycle timing glue: NON gating, strobe, clear, damper and enables} -400 -240 0
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 1400 1320 0 0 {name=XN4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1360 1320 0 0 {name=l59 lab=nd3}
 C {lab_pin.sym} 1440 1320 0 1 {name=l60 lab=nd4}
+C {sky130_stdcells/nor2_1.sym} 1400 1540 0 0 {name=XH1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1340 1520 0 0 {name=l61 lab=non_g}
+C {lab_pin.sym} 1340 1560 0 0 {name=l62 lab=holdb}
+C {lab_pin.sym} 1460 1540 0 1 {name=l63 lab=hold}
+C {sky130_stdcells/nor2_1.sym} 1400 1760 0 0 {name=XH2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1340 1740 0 0 {name=l64 lab=runb}
+C {lab_pin.sym} 1340 1780 0 0 {name=l65 lab=hold}
+C {lab_pin.sym} 1460 1760 0 1 {name=l66 lab=holdb}
+T {hold: set while run is low, cleared by the first NON} 1500 1530 0 0 0.2 0.2 {}

@@ -118,6 +118,18 @@ def test_low_floor_line_reads_an_accelerating_rise_early():
     assert -1.6 * NS < dead.error < -1.1 * NS
 
 
+def test_gate_swing_bend_uses_a_line():
+    # The MP gate swing bends LX down just before conduction, so the
+    # parabola through the window stays below vout.
+    slope, bend = 2.0 / NS, 2.0 / NS**2
+    natural = lambda s: (slope * np.asarray(s)
+                         - bend * np.maximum(np.asarray(s) - 0.4 * NS, 0.0)**2)
+    data = edge_run(natural, MN_OFF + VOUT / slope, -0.2 * NS)
+    dead = single_edge(data)
+    assert dead.method == "linear after quadratic"
+    assert -0.35 * NS < dead.error < -0.15 * NS
+
+
 def test_one_sample_fails():
     data = thin_rise([MN_OFF + 0.7 * NS], thin_from=0.0)
     with pytest.raises(MeasureError, match="too few"):

@@ -61,9 +61,20 @@ def dead_time(t, lx, vout, pg, mn_off, stop, thresholds=DEFAULT):
 
 def _extrapolate(t, lx, vout, mn_off, conducts, thresholds):
     window = _fit_window(t, lx, vout, mn_off, conducts, thresholds.fit_floor)
-    if window.size >= 2:
-        degree = 2 if window.size >= 3 else 1
-        return _fit_crossing(t, lx, vout, window, conducts, degree)
+    if window.size == 2:
+        return _fit_crossing(t, lx, vout, window, conducts, 1)
+    if window.size >= 3:
+        try:
+            return _fit_crossing(t, lx, vout, window, conducts, 2)
+        except MeasureError:
+            if not _still_rising(t, lx, window, conducts):
+                raise
+
+        # The MP gate swing bends LX down through the gate-drain capacitance
+        # just before MP conducts, so the parabola can miss vout while LX
+        # still rises at full speed. A line over the window then stands in.
+        crossing, _ = _fit_crossing(t, lx, vout, window, conducts, 1)
+        return crossing, "linear after quadratic"
 
     # MP conducts before LX is well up. A line from the low floor reads the
     # crossing up to 0.05 ns late, so the dead time reads early.
@@ -75,6 +86,14 @@ def _extrapolate(t, lx, vout, mn_off, conducts, thresholds):
                            f"extrapolate")
     crossing, _ = _fit_crossing(t, lx, vout, low, conducts, 1)
     return crossing, "linear from low floor"
+
+
+def _still_rising(t, lx, window, conducts):
+    """LX at conduction still rises at half its mean slope over the window or more."""
+    x = (t[window] - conducts) * 1e9
+    mean_slope = np.polyfit(x, lx[window], 1)[0]
+    end_slope = np.polyval(np.polyder(np.polyfit(x, lx[window], 2)), 0.0)
+    return mean_slope > 0 and end_slope >= 0.5 * mean_slope
 
 
 def _fit_window(t, lx, vout, mn_off, conducts, fraction):
