@@ -271,6 +271,15 @@ ss_hot and ff_hot, against 1.23, 0.55, 2.65 and 31.9 nA with the first
 cut (``signoff sim build/scratch/bias.toml idis --corner
 tt,ss_cold,ss_hot,ff_hot``, 2026-12-23).
 
+The slow start-up costs few time points. With the dead-time bench's
+options (Gear, trtol 3, 1 us maximum step) and the delay element's diode
+as load, the bias alone takes 224 points over 21 us against 165 for the
+first cut (probe deck run with ``ngspice -b`` at tt, 2026-12-23). The
+dead-time bench takes 3,114 points an edge at tt with this cut and 3,082
+with the first cut, because the damper released LX at the rise of run and
+LX rang for about 6 us (doc/failures/30_bias_start_cost.rst). With the
+damper held until the first NON it takes 978 points at tt.
+
 2. ulb_tmr
 ==========
 

@@ -449,9 +449,11 @@ the strobe, the clear pulse at the NON falling edge, the damper enable
 (from cmp_valid to the next NON, only while the MP gate is high, held off
 for about 1.3 ns after NON falls so that the stale cmp_valid of the last
 cycle cannot pulse it) and the active window for the timer and the delay
-bias (run high and the damper off). While run is low the damper is on
-whatever cmp_valid holds, because the hold cells of ulb_cmp power up in
-either state, and LX then sits at VIN. Every input of ulb_seq is driven at
+bias (run high and the damper off). A latch of two nor2_1 cells, set
+while run is low and cleared by the first NON, keeps the damper on from
+run low until the first switching cycle whatever cmp_valid holds, because
+the hold cells of ulb_cmp power up in either state. LX then sits at VIN,
+and the first active window starts at NON like every later one. Every input of ulb_seq is driven at
 all times, so no gate floats when the converter is disabled.
 
 The strobe delay, the strobe width and the NON hold are set by chains of

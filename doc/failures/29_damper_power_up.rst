@@ -16,5 +16,6 @@ EN, and modes 39,598 points against 15,400.
 Fix: ulb_seq keeps the damper on whenever run is low (an o21ai_1 in place of
 the nand2_1 that qualifies cmp_valid with the MP gate). The disabled current
 is 8.4 nA at ff, 2.0 V, 37 C (idis, ``signoff sim signoff/uluboost.toml
-idis --corner ff_hot``, 2026-12-23), modes at tt has 0 violations in 15,379
-points, and conv150 at tt takes 19,415 points.
+idis --corner ff_hot``, 2026-12-23). Releasing the damper when run rises
+cost time points of its own (doc/failures/30_bias_start_cost.rst), so the
+damper is now held from run low until the first NON.
