@@ -22,12 +22,12 @@ C {lab_pin.sym} -20 660 0 0 {name=l14 lab=b2}
 C {lab_pin.sym} 20 630 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 20 660 0 1 {name=l16 lab=VDD}
 T {fold, long for a low gm/I, still in saturation with the leg diode at 1.6 V, ss_cold} 150 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MB5[3:0] W=4.2 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MB5[3:0] W=4.4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 910 0 1 {name=l17 lab=vb}
 C {lab_pin.sym} -20 880 0 0 {name=l18 lab=b2}
 C {lab_pin.sym} 20 850 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 20 880 0 1 {name=l20 lab=VDD}
-T {2.1 times MB4, about 5.8 uA into the leg diode at tt. The extra 0.2 um of width sets the 20 mV delay with four M0 units} 150 870 0 0 0.2 0.2 {}
+T {2.2 times MB4, about 6.1 uA into the leg diode at tt. The extra 0.4 um of width sets the 20 mV delay with four M0 units} 150 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MB6U[1:0] W=0.8 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l21 lab=vb}
 C {lab_pin.sym} -20 1100 0 0 {name=l22 lab=vb}

@@ -386,7 +386,7 @@ for {set k 0} {$k < 2} {incr k} {
     wire_up MB4$k VDD b2 b2
 }
 for {set k 0} {$k < 4} {incr k} {
-    set x [expr {[fet MB5$k pfet 4.2 8 $x $y2] + 1.0}]
+    set x [expr {[fet MB5$k pfet 4.4 8 $x $y2] + 1.0}]
     wire_up MB5$k VDD vb b2
 }
 set x [expr {[fet MTP pfet 0.42 0.15 $x $y2] + 2.4}]
