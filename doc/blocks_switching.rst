@@ -108,10 +108,10 @@ from equal units.
 
 ib enters the diode MB1, a stack of eight units of W 1 um and L 4 um
 (100 nA). MB2, three of the same units in parallel, copies 24 times that
-(2.8 uA at tt) into the PMOS fold MB4, and MB5 returns 2.1 times the fold
-current into the leg diode MB6 (5.8 uA at tt). MB6 is four units, two in
+(2.8 uA at tt) into the PMOS fold MB4, and MB5 returns 2.2 times the fold
+current into the leg diode MB6 (6.1 uA at tt). MB6 is four units, two in
 series and two in parallel, so it has the current density of one unit and
-four times its area, and M0 carries 4.2 times its current (24.4 uA at tt)
+four times its area, and M0 carries 4.2 times its current (25.6 uA at tt)
 because of the series pair. The long stack keeps gm/I at the output of the
 first mirror low, and MB1 and MB2 share one unit, so their ratio no longer
 rests on the L 8 to L 4 pair of the first drawn version. The stack still
@@ -156,8 +156,8 @@ MB1A to H   eight of W 1, L 4 in series  input diode, 100 nA
 MB2         three of W 1, L 4            24 times ib, 2.8 uA at tt
 MB3         W 2, L 0.15                  enable, in the drain of MB2
 MB4         two of W 4, L 8              fold diode
-MB5         four of W 4.2, L 8           2.1 times MB4
-MB6         four units, 2 by 2           leg diode, 5.8 uA at tt
+MB5         four of W 4.4, L 8           2.2 times MB4
+MB6         four units, 2 by 2           leg diode, 6.1 uA at tt
 M0          four units                   always on, sets the 20 mV delay
 MC1 to MC7  four units each              legs, switched in the source by MS1
                                          to MS7 (W 2, L 0.15)
@@ -244,6 +244,15 @@ The smallest step (leg_resolution, at least 10 ps) is 64 ps at tt, 40 ps at
 ss_cold, 73 ps at ss_hot and 65 ps at ff_hot, and at least 37 ps at every
 crossing of the next table. The schematic alone has no wiring on x, so
 every converter and dead-time run must use the extraction.
+
+The table above was taken with MB5 at W 4.2 um. MB5 was then widened to
+4.4 um to bring the 20 mV dead time down by 0.15 to 0.19 ns at the four
+corners (the 150 mV one moved by 0.01 to 0.08 ns), which shortens every
+delay by about 4 % of K. The sign-off run in CI of commit 823be0b
+(2026-12-23) gives 4.77, 1.61 and 1.55 ns for 0, 6 and 7 legs at tt, 5.04,
+2.14 and 2.11 ns at ss_cold and 4.99, 1.56 and 1.50 ns at ff_hot, with a
+smallest step of 61.9, 36.3 and 61.9 ps. The tables of section 2.6 are
+also from W 4.2 um.
 
 2.6 Tracking of supply and temperature
 --------------------------------------
@@ -415,9 +424,9 @@ ff_hot    0.46      0.35
 
 The low-threshold MSX is off only while x is precharged, inside the MN
 on-time, so it adds nothing to these figures. Inside the active window the
-leg bias draws 8.6 uA at tt (2.8 uA through MB2 and 5.8 uA through MB6),
-against 6.6 uA in the first drawn version. In eff100 at tt the control
-power rose from 2.50 to 2.70 uW and the efficiency fell from 84.5 % to
+leg bias draws 8.9 uA at tt (2.8 uA through MB2 and 6.1 uA through MB6),
+against 6.6 uA in the first drawn version. In eff100 at tt, with MB5 still
+at W 4.2 um, the control power rose from 2.50 to 2.70 uW and the efficiency fell from 84.5 % to
 83.7 % (`signoff sim signoff/uluboost.toml eff100 --corner tt`, against
 the same command on the scratch build of b75e36b, 2026-12-23).
 

@@ -94,23 +94,29 @@ D1    A 16-cycle converter run took about 72,000       critical A sine on a capa
       machine, and five runs hit their time-out.                no breakpoints, and a 200 ns maximum step      time-step document
                                                                 elsewhere; chgtol 5e-14 C and KLU in the
                                                                 converter: 17,000 to 21,000 points a run.
-D2    LX passed Vout by about 1 V in every locked      high     A delay of three cells in ulb_nsw turns MN     overshoot_100, overshoot_150 and overshoot_20
-      150 mV cycle, with MP closing late.                       off later than noff starts the dead time, and  at every corner, vds and vdg figures of the
-                                                                the decoder is re-centred on the extracted     converter benches
-                                                                delay element.
+D2    LX passed Vout by about 1 V in every locked      high     The MN turn-off runs through a copy of the     overshoot_100, overshoot_150 and overshoot_20
+      150 mV cycle, with MP closing late.                       pFET path's stages in ulb_nsw, so the fixed    at every corner, vds and vdg figures of the
+                                                                part of the dead time tracks supply,           converter benches
+                                                                temperature and process, and the 150 mV
+                                                                setting sits early in its window.
 D3    The dead-time bench read 0.36 ns away from       high     The bench holds the damper on until NON rises, dtedge against conv20 and conv150 within
-      conv20 at ff_hot, and mismatch was run at tt              as the last decision does, loads LX with the   0.08 ns (dead-time bench note), mismatch at tt,
-      only.                                                     comparator and damper, runs the codes each     ss_cold and ff_hot
-                                                                corner's converter tracks, and M0 and its
-                                                                diode are built from one unit.
+      conv20 at ff_hot, and mismatch was run at tt              as the last decision does, loads LX with the   0.1 ns (dead-time bench note), mismatch at tt,
+      only.                                                     comparator and damper and runs the codes each  ss_cold and ff_hot
+                                                                corner's converter tracks. The bias mirrors
+                                                                run in strong inversion, and the leg bias of
+                                                                ulb_dly uses matched stacks, a four-unit
+                                                                diode and a set gate that trips at a fixed
+                                                                fraction of VDD: 20 mV sigma 0.10 to 0.12 ns.
 D4    Lock was defined from the turn-off current, so   medium-  Lock is the first cycle that runs with LOCK    tests/test_converter.py (a -0.95 mA cycle with
       the current rows were circular.                  high     high; LOCK falling again fails the run.        LOCK high, LOCK dropping after lock), lock rows
 D5    ready rose during the start-up kick of the       medium   ready waits for the core current and a lag     bias_ready_margin and bias_ready_hold, 30
       bias.                                                     comparison, then holds with hysteresis.        samples at every corner
 D6    pctrl left out the VOUT-fed pFET drivers and     medium   pctrl adds the current from VOUT other than    control_power; the controller's own power
       the controller.                                           MP's drain current (pdrv_uw).                  comes with its synthesised netlist (not built)
-D7    The code-0 on-time put the 20 mV lock at code    medium   The timer was reworked twice more (gate-oxide  timer rows at every corner and crossing;
-      0 or 1 at ss_cold.                                        ramp, diffusion threshold, unit DAC cells).    the code log of conv20
+D7    The code-0 on-time put the 20 mV lock at code    medium   The timer was reworked twice more (gate-oxide  timer rows at every process over supply and
+      0 or 1 at ss_cold.                                        ramp, diffusion threshold, unit DAC cells),    temperature, and crossing; the code log of
+                                                                and its bench steps finely over en, the bias   conv20
+                                                                kick and the trip (time-step document).
 D8    The dead time had not been shown to converge     medium   A 2 ns sine over the 20 mV ramp, a 400 ns      conv20, conv150 and dtedge against the
       in time step.                                             sine over the MN on-time and trtol 3 in the    reference runs (time-step document); one
                                                                 dead-time bench: within 0.031 ns at 20 mV      150 mV cycle at ss_cold 0.054 ns off

@@ -137,3 +137,32 @@ speeds up as the junction capacitance falls, so the dead time reads early
 by that much. Samples 13 and 16 then read -0.21 and -0.24 ns (``signoff
 sim signoff/uluboost.toml dtedge --corner ss_cold --samples 30`` on the
 cells of commit 861878e, 2026-12-23, measured again from its raw files).
+
+6. Reworked bias, delay element and MN turn-off
+===============================================
+
+The bias, the delay element and the MN turn-off path were reworked on
+2026-12-23, and the damper is now held from run low until the first NON,
+so in the bench the active window no longer runs from 1 us to 10 us but
+starts at NON as in a locked cycle. The table below compares the two
+benches again in the CI run of commit 823be0b (``.ci/run`` in a fresh
+clone, nominal samples), in ns, bench minus converter.
+
+========= ============== ================= ================== ============== ================= =================
+Corner    dtedge 20 mV   conv20            Difference         dtedge 150 mV  conv150           Difference
+========= ============== ================= ================== ============== ================= =================
+tt        +0.333         +0.377 to +0.386  -0.04 to -0.05     -0.208         -0.243 to -0.179  -0.03 to +0.04
+ss_cold   +0.755         +0.783 to +0.792  -0.03 to -0.04     -0.020         -0.023 to -0.021  +0.00
+ss_hot    +0.868         +0.927 to +0.934  -0.06 to -0.07     -0.135         -0.131 to -0.126  -0.00 to -0.01
+ff_hot    +0.205         +0.266 to +0.277  -0.06 to -0.07     -0.044         -0.041 to -0.033  -0.00 to -0.01
+========= ============== ================= ================== ============== ================= =================
+
+Every difference is within 0.1 ns. The bench reads 0.03 to 0.07 ns early
+at 20 mV, as before. conv20 tracks codes 1 and 2 at ss_cold and ss_hot
+and 2 and 3 at tt and ff_hot, and conv150 tracks 38 and 39 (tt), 43 and
+44 (ss_cold), 32 and 33 (ss_hot) and 33 and 34 (ff_hot), which decode to
+M0 alone and to six legs. Under mismatch, the 30 samples of the same CI
+run give a 20 mV sigma of 0.098 ns at tt, 0.113 ns at ss_cold and 0.095 ns
+at ff_hot, against 0.13 ns, and a 150 mV sigma of 0.052 to 0.056 ns. Every
+sample lies inside both windows: +0.04 to +0.96 ns at 20 mV and -0.33 to
++0.09 ns at 150 mV over the three corners.

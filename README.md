@@ -31,14 +31,14 @@ capacitance extraction (doc/ulb_dly_layout.png).
 
 | Cell | Function |
 |---|---|
-| ulb_nsw | MN (2.4 mm) and its tapered driver behind three delay cells, enabled only while the MP gate is high |
+| ulb_nsw | MN (2.4 mm) and its tapered driver, turned off through a copy of the pFET path's stages, enabled only while the MP gate is high |
 | ulb_psw | MP (1.5 mm, hvt) and the last two driver stages |
-| ulb_dly | current-starved dead-time stage with M0 and seven legs from one unit device, the reset-dominant on-latch, first pFET driver stages; drawn |
+| ulb_dly | current-starved dead-time stage with M0 and seven legs from one unit device, a set gate tripping at a fixed fraction of VDD, the reset-dominant on-latch, first pFET driver stages; drawn |
 | ulb_tmr | gate-oxide ramp timer with a unit-cell DAC into a diffusion resistor and a 250 ns one-shot; schematic written by tools/ulb_tmr_sch.py |
 | ulb_cmp | strobed StrongARM comparator on thick-oxide inputs, with output latches |
-| ulb_bias | 50 nA beta multiplier with start-up, enable and a ready flag |
+| ulb_bias | 50 nA beta multiplier with strong-inversion mirror stacks, start-up, enable and a ready flag |
 | ulb_damp | thick-oxide ring damper from LX to VIN |
-| ulb_seq | NON gating, strobe and clear pulses, damper and active-window enables |
+| ulb_seq | NON gating, strobe and clear pulses, damper and active-window enables, damper held from run low until the first NON |
 | ulb_ctrl | binary search and tracking of the 6-bit code, decoder to the seven legs |
 
 ## 2. Ports
@@ -63,31 +63,33 @@ The subcircuit `uluboost` in spice/uluboost.spice has the ports below.
 ## 3. Results
 
 The table below is signoff's spec/table.md from `signoff run
-signoff/uluboost.toml` in CI (`.ci/run` in a fresh clone of commit 259763f
-with an empty HOME, 2026-12-23, verdict SIGNOFF OPEN with every failure in
-signoff/pending). ulb_dly is simulated from its extracted layout, every
-other block from its schematic. Rows without a figure belong to parts that
-are not built yet. Every unmet or unmeasured row is listed in
-signoff/pending with its best figure and attempts.
+signoff/uluboost.toml` in CI (`.ci/run` in a fresh clone of commit 823be0b
+with an empty HOME, 2026-12-23, verdict SIGNOFF FAIL only because two
+pending rows had nothing left to fail under them and the planted bias fault
+is not caught, both since written into signoff/pending). ulb_dly is
+simulated from its extracted layout, every other block from its schematic.
+Rows without a figure belong to parts that are not built yet. Every unmet
+or unmeasured row is listed in signoff/pending with its best figure and
+attempts.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Net power into the storage node at Vin 100 mV, typical | at least 0 | 22.174 | uW | tt | 22.174 | 22.174 | met on the schematic |
-| Net power into the storage node at Vin 100 mV | at least 0 | 20.839 | uW | ff_hot | 20.839 | 22.736 | met on the schematic |
-| Efficiency at Vin 100 mV | at least 70 | 79.942 | % | ff_hot | 79.942 | 86.203 | met on the schematic |
-| Efficiency at Vin 100 mV, stretch | at least 80 | 79.942 | % | ff_hot | 79.942 | 86.203 | missed on the schematic (stretch) |
-| Control and driver power from Vout at Vin 100 mV | at most 5 | 2.5 | uW | tt | 2.5 | 2.5 | met on the schematic |
-| Inductor current at pFET turn-off, Vin 20 mV | at least -0.8, at most 0.8 | -0.62074 | mA | ff_hot | -0.62074 | 0.32465 | met on the schematic |
-| Inductor current at pFET turn-off, Vin 150 mV | at least -0.8, at most 0.8 | -0.50648 | mA | ff_hot | -0.50648 | 0.28788 | met on the schematic |
-| Dead-time error (pFET gate-on minus LX crossing Vout), Vin 20 mV | at least -1, at most 2 | 1.7617 | ns | ss_cold | 0.63174 | 1.7617 | met on the schematic |
-| Dead-time error (pFET gate-on minus LX crossing Vout), Vin 150 mV | at least -0.5, at most 1 | -0.043988 | ns | ss_cold | -0.043988 | 0.23221 | met on the schematic |
-| Dead-time error at Vin 20 mV under mismatch, delay-element bench | at least -1, at most 2 | 1.6199 | ns | tt sample 7 | 0.34557 | 1.6199 | met on the schematic |
-| Dead-time error at Vin 150 mV under mismatch, delay-element bench | at least -0.5, at most 1 | -0.086548 | ns | tt sample 13 | -0.086548 | 0.26497 | met on the schematic |
-| Switching cycles from enable to lock, bias cold, Vin 20 mV | at most 12 | 9 | cycles | tt | 9 | 9 | met on the schematic |
-| Switching cycles from enable to lock, bias cold, Vin 100 mV | at most 12 | 9 | cycles | tt | 9 | 9 | met on the schematic |
-| Switching cycles from enable to lock, bias cold, Vin 150 mV | at most 12 | 9 | cycles | tt | 9 | 9 | met on the schematic |
-| Bias current within 5% of final, from enable with every node at 0 V | at most 20 | 1.6427 | us | ss_hot | 1.3648 | 1.6427 | met on the schematic |
-| Current from Vout while disabled, 37 C, stretch | at most 100 | 8.3703 | nA | ff_hot temp=37 | 0.63238 | 8.3703 | met on the schematic (stretch) |
+| Net power into the storage node at Vin 100 mV, typical | at least 0 | 21.929 | uW | tt | 21.929 | 21.929 | met on the schematic |
+| Net power into the storage node at Vin 100 mV | at least 0 | 20.586 | uW | ff_hot | 20.586 | 22.818 | met on the schematic |
+| Efficiency at Vin 100 mV | at least 70 | 78.895 | % | ff_hot | 78.895 | 85.706 | met on the schematic |
+| Efficiency at Vin 100 mV, stretch | at least 80 | 78.895 | % | ff_hot | 78.895 | 85.706 | missed on the schematic (stretch) |
+| Control and driver power from Vout at Vin 100 mV | at most 5 | 2.9598 | uW | tt | 2.9598 | 2.9598 | met on the schematic |
+| Inductor current at pFET turn-off, Vin 20 mV | at least -0.8, at most 0.8 | -0.60575 | mA | ff_hot | -0.60575 | 0.22361 | met on the schematic |
+| Inductor current at pFET turn-off, Vin 150 mV | at least -0.8, at most 0.8 | -0.57591 | mA | ff_hot | -0.57591 | 0.38115 | met on the schematic |
+| Dead-time error (pFET gate-on minus LX crossing Vout), Vin 20 mV | at least -1, at most 2 | 0.9337 | ns | ss_hot | 0.26649 | 0.9337 | met on the schematic |
+| Dead-time error (pFET gate-on minus LX crossing Vout), Vin 150 mV | at least -0.5, at most 1 | -0.24326 | ns | tt | -0.24326 | -0.020954 | met on the schematic |
+| Dead-time error at Vin 20 mV under mismatch, delay-element bench | at least -1, at most 2 | 0.18055 | ns | tt sample 10 | 0.18055 | 0.53967 | met on the schematic |
+| Dead-time error at Vin 150 mV under mismatch, delay-element bench | at least -0.5, at most 1 | -0.33285 | ns | tt sample 11 | -0.33285 | -0.11956 | met on the schematic |
+| Switching cycles from enable to lock, bias cold, Vin 20 mV | at most 12 | 10 | cycles | ss_cold | 9 | 10 | met on the schematic |
+| Switching cycles from enable to lock, bias cold, Vin 100 mV | at most 12 | 10 | cycles | ss_cold | 9 | 10 | met on the schematic |
+| Switching cycles from enable to lock, bias cold, Vin 150 mV | at most 12 | 10 | cycles | ss_cold | 9 | 10 | met on the schematic |
+| Bias current within 5% of final, from enable with every node at 0 V | at most 20 | 10.663 | us | ss_cold | 3.8298 | 10.663 | met on the schematic |
+| Current from Vout while disabled, 37 C, stretch | at most 100 | 8.3953 | nA | ff_hot temp=37 | 0.6419 | 8.3953 | met on the schematic (stretch) |
 | Efficiency gain over fixed maximum dead time at Vin 40 mV, model | at least 1 |  | points |  |  |  | not measured |
 | Model minus transistor efficiency at Vin 100 mV | at least -2, at most 2 |  | points |  |  |  | not measured |
 | Self-checking bench of the controller around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -97,49 +99,57 @@ signoff/pending with its best figure and attempts.
 | Worst setup slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Time points of the 16-cycle converter run at 100 mV | at most 32000 | 18920 |  | ss_cold | 18091 | 18920 | met on the schematic |
-| Time points of the 16-cycle converter run at 20 mV | at most 32000 | 17545 |  | ss_cold | 17143 | 17545 | met on the schematic |
-| Time points of the 16-cycle converter run at 150 mV | at most 32000 | 20623 |  | ss_cold | 19671 | 20623 | met on the schematic |
-| Time points of the 20-cycle modes run | at most 40000 | 15927 |  | ss_cold | 15577 | 15927 | met on the schematic |
-| Time points of one MN turn-off in the dead-time bench | at most 1500 | 1306 |  | tt | 1249 | 1306 | met on the schematic |
-| Bias current at the rise of ready over its final value, from enable with every node at 0 V | at least 0.8, at most 1.2 | 1.0008 |  | tt sample 17 | 1.0004 | 1.0008 | met on the schematic |
+| Time points of the 16-cycle converter run at 100 mV | at most 32000 | 18524 |  | ss_hot | 17648 | 18524 | met on the schematic |
+| Time points of the 16-cycle converter run at 20 mV | at most 32000 | 17536 |  | ss_hot | 16602 | 17536 | met on the schematic |
+| Time points of the 16-cycle converter run at 150 mV | at most 32000 | 19988 |  | ss_hot | 19220 | 19988 | met on the schematic |
+| Time points of the 20-cycle modes run | at most 40000 | 15992 |  | ss_hot | 14817 | 15992 | met on the schematic |
+| Time points of one MN turn-off in the dead-time bench | at most 1500 | 1022 |  | ss_hot | 917 | 1022 | met on the schematic |
+| Bias current at the rise of ready over its final value, from enable with every node at 0 V | at least 0.8, at most 1.2 | 0.9412 |  | tt sample 13 | 0.9412 | 0.95553 | met on the schematic |
 | Falls of ready after its first rise, from enable with every node at 0 V | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| Current from Vout while disabled, Vout 1.6 and 2.0 V, 0 and 70 C | at most 1000 | 31.908 | nA | ff_hot temp=70 vdd=2.0 | 0.56387 | 31.908 | met on the schematic |
-| Current from VDD over the idle part of the locked cycles, Vin 100 mV | at most 500 | 272.42 | nA | ff_hot | 192.14 | 272.42 | met on the schematic |
-| Dead-time error at Vin 20 mV under mismatch, delay-element bench, outer corners | at least -1, at most 2 |  | ns |  |  |  | not measured |
-| Dead-time error at Vin 150 mV under mismatch, delay-element bench, outer corners | at least -0.5, at most 1 |  | ns |  |  |  | not measured |
-| LX above Vout over the locked cycles, Vin 100 mV | at most 0.5 | 0.40818 | V | ff_hot | 0.15092 | 0.40818 | met on the schematic |
-| LX above Vout over the locked cycles, Vin 20 mV | at most 0.5 | 0.7382 | V | ss_cold | 0.30819 | 0.7382 | missed on the schematic |
-| LX above Vout over the locked cycles, Vin 150 mV | at most 0.5 | 0.67142 | V | ff_hot | 0.16006 | 0.67142 | missed on the schematic |
+| Current from Vout while disabled, Vout 1.6 and 2.0 V, 0 and 70 C | at most 1000 | 32.09 | nA | ff_hot temp=70 vdd=2.0 | 0.57427 | 32.09 | met on the schematic |
+| Current from VDD over the idle part of the locked cycles, Vin 100 mV | at most 500 | 272.74 | nA | ff_hot | 191.03 | 272.74 | met on the schematic |
+| Dead-time error at Vin 20 mV under mismatch, delay-element bench, outer corners | at least -1, at most 2 | 0.96042 | ns | ss_cold sample 22 | 0.043453 | 0.96042 | met on the schematic |
+| Dead-time error at Vin 150 mV under mismatch, delay-element bench, outer corners | at least -0.5, at most 1 | -0.15441 | ns | ff_hot sample 18 | -0.15441 | 0.086643 | met on the schematic |
+| LX above Vout over the locked cycles, Vin 100 mV | at most 0.5 | 0.3089 | V | ss_cold | 0.134 | 0.3089 | met on the schematic |
+| LX above Vout over the locked cycles, Vin 20 mV | at most 0.5 | 0.43416 | V | ss_hot | 0.13764 | 0.43416 | met on the schematic |
+| LX above Vout over the locked cycles, Vin 150 mV | at most 0.5 | 0.27529 | V | ss_cold | 0.13726 | 0.27529 | met on the schematic |
 | MP on while run is low or over 300 ns, a runt NON at the MN gate, or MN and MP on together | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Timer on-time spread over five converter cycles, act from ulb_seq and pon from the on-latch | at most 1 | 0.22 | ns | ss_cold | 0.03 | 0.22 | met on the schematic |
-| Timer supply with en low and the bias running, after a cycle | at most 10 | 0.66449 | nA | ff_hot temp=70 vdd=2.0 | 0.21363 | 0.66449 | met on the schematic |
-| Timer on-time at code 0 | at least 3, at most 5 | 2.15 | ns | ff_hot temp=0 vdd=2.0 | 2.15 | 5.3 | missed on the schematic |
-| Timer step, average from code 0 to 63 | at least 1.6, at most 2.4 | 2.2395 | ns | ss_cold temp=70 vdd=1.6 | 1.9992 | 2.2395 | met on the schematic |
-| Timer step from code 0 to 1 | at least 1.6, at most 2.4 | 2.4 | ns | ff_hot temp=0 vdd=2.0 | 1.69 | 2.4 | met on the schematic |
-| Timer step from code 1 to 2 | at least 1.6, at most 2.4 | 2.44 | ns | tt temp=70 vdd=2.0 | 2.11 | 2.44 | missed on the schematic |
-| Timer step from code 31 to 32, the largest carry | at least 1.6, at most 2.4 | 2.34 | ns | ss_cold temp=70 vdd=2.0 | 1.97 | 2.34 | met on the schematic |
-| Timer on-time at code 63, 126 ns plus the least offset | at least 129 | 128.1 | ns | ff_hot temp=0 vdd=2.0 | 128.1 | 146 | missed on the schematic |
-| Timer one-shot with the bias off | at most 300 | 298.79 | ns | ss_cold temp=70 vdd=1.6 | 206.46 | 298.79 | met on the schematic |
+| Timer on-time spread over five converter cycles, act from ulb_seq and pon from the on-latch | at most 1 | 0.15 | ns | ss_cold | 0.1 | 0.15 | met on the schematic |
+| Timer supply with en low and the bias running, after a cycle | at most 10 | 0.66425 | nA | ff_hot temp=70 vdd=2.0 | 0.21399 | 0.66425 | met on the schematic |
+| Timer on-time at code 0 | at least 3, at most 5 | 5.67 | ns | ss_cold temp=0 vdd=1.6 | 2.78 | 5.67 | missed on the schematic |
+| Timer step, average from code 0 to 63 | at least 1.6, at most 2.4 | 2.2227 | ns | ss_cold temp=70 vdd=1.6 | 1.986 | 2.2227 | met on the schematic |
+| Timer step from code 0 to 1 | at least 1.6, at most 2.4 | 2.37 | ns | ff_hot temp=70 vdd=2.0 | 1.69 | 2.37 | met on the schematic |
+| Timer step from code 1 to 2 | at least 1.6, at most 2.4 | 2.4 | ns | tt temp=70 vdd=1.6 | 2.12 | 2.4 | met on the schematic |
+| Timer step from code 31 to 32, the largest carry | at least 1.6, at most 2.4 | 2.23 | ns | ss_cold temp=70 vdd=1.6 | 1.97 | 2.23 | met on the schematic |
+| Timer on-time at code 63, 126 ns plus the least offset | at least 129 | 127.9 | ns | ff_hot temp=0 vdd=2.0 | 127.9 | 145.2 | missed on the schematic |
+| Timer one-shot with the bias off | at most 300 | 298.78 | ns | ss_cold temp=70 vdd=1.6 | 206.49 | 298.78 | met on the schematic |
 
 `signoff run signoff/ulb_dly.toml` passes DRC, LVS, extraction and
-leg_resolution (smallest delay step per added leg 48.7 ps at ff_hot), and the
-planted leg cut is caught (SIGNOFF PASS, same day). The drawn block measures
-9,180 um2.
+leg_resolution (smallest delay step per added leg 36.3 ps at ss_cold), and
+the planted leg cut is caught (SIGNOFF PASS in the same CI run). The drawn
+block measures 11,577 um2.
 
-The main changes against the first delivery are the drawn ulb_dly, a delay
-of three cells in the MN driver that lets MP close as LX arrives at
-150 mV, the reworked timer, the bias ready flag, rail ties in every block
-that is off, leak-free delay cells in ulb_seq and hvt pull-ups in the
-drivers, which took the disabled current at ff_hot from 1,770 nA (ss_cold,
-first delivery) and 604 nA to at most 8.4 nA at 37 C. Control power now
-counts the VOUT-fed pFET drivers (pdrv_uw), but not yet the controller,
-whose netlist is not built. Lock is read from the LOCK pin. The
-comparator's output latches are hold cells on 30 fF, because ngspice
-flipped the cross-coupled NOR2 latches inside one time step, and the damper
-is enabled only while the MP gate is high (doc/failures/23). The
-controller's outputs reach the analog side 250 ns after the Verilog event,
-so that d_cosim never cuts a step back (doc/failures/22).
+The main changes against the first delivery are the drawn ulb_dly, the
+reworked timer, the bias ready flag, rail ties in every block that is off,
+leak-free delay cells in ulb_seq and hvt pull-ups in the drivers, which took
+the disabled current at ff_hot from 1,770 nA (ss_cold, first delivery) and
+604 nA to at most 8.4 nA at 37 C. MN is turned off through a copy of the
+stages that close MP, so the fixed part of the dead time follows supply,
+temperature and process, and the 150 mV dead time sits at -0.24 to
+-0.02 ns, where LX passes Vout by at most 0.28 V (doc/failures/27). The
+bias mirrors run in strong inversion, and ulb_dly takes its leg current
+through matched stacks and a four-unit diode and sets its on-latch from a
+gate that trips at a fixed fraction of VDD. The 20 mV sigma under mismatch
+fell from 0.28 to 0.10 ns at tt (doc/failures/25, 26). The damper is held
+from run low until the first NON, because the comparator's hold cells power
+up in either state (doc/failures/29, 30). Control power counts the
+VOUT-fed pFET drivers (pdrv_uw), but not yet the controller, whose netlist
+is not built. Lock is read from the LOCK pin. The comparator's output
+latches are hold cells on 30 fF, because ngspice flipped the cross-coupled
+NOR2 latches inside one time step, and the damper is enabled only while
+the MP gate is high (doc/failures/23). The controller's outputs reach the
+analog side 250 ns after the Verilog event, so that d_cosim never cuts a
+step back (doc/failures/22).
 
 Each run is budgeted by time points, not by seconds. The step window of
 benches/stepwindow.inc replaced the 0.5 ns breakpoint grid, and the
@@ -149,29 +159,25 @@ run.
 
 | Bench | Runs | Time points | Budget | First delivery |
 |---|---|---|---|---|
-| eff100 | 4 | 18,091 to 18,920 | 32,000 | about 74,000 |
-| conv20 | 4 | 17,143 to 17,545 | 32,000 | about 75,000 |
-| conv150 | 4 | 19,671 to 20,623 | 32,000 | about 74,000 |
-| modes | 4 | 15,577 to 15,927 | 40,000 | about 89,000 |
-| dtedge | 94 | 1,170 to 1,499 an edge, 2,320 to 2,753 a run | 1,500 an edge | not counted |
-| tmr | 16 | 3,423 to 3,701 | none | not counted |
+| eff100 | 4 | 17,648 to 18,524 | 32,000 | about 74,000 |
+| conv20 | 4 | 16,602 to 17,536 | 32,000 | about 75,000 |
+| conv150 | 4 | 19,220 to 19,988 | 32,000 | about 74,000 |
+| modes | 4 | 14,817 to 15,992 | 40,000 | about 89,000 |
+| dtedge | 94 | 917 to 1,022 an edge at the nominal corners, 1,721 to 2,160 a run | 1,500 an edge | not counted |
+| tmr | 12 | 5,390 to 6,401 | none | not counted |
 
 CI prints the time points of every run and their sum (tools/timepoints.py).
-That run took 13 min 49 s and 100 CPU-minutes on eight cores of this
-machine, for 574,306 time points over 126 runs (608,262 and 95 CPU-minutes
-in the run of commit 9288ee9, before KLU and the new step window). The
-converter runs fell from 400,000 to 286,000 points, and the dead-time bench
-rose from about 155,000 to 232,000 with the step settings that make its
-20 mV edge converge. The dead-time bench's maximum step outside the window
-was raised from 200 ns to 1 us after that run (3 to 8 % fewer points an
-edge, within 0.007 ns at every corner, scratch runs of 2026-12-23). Each
-bench's `minutes` is three times its slowest run at 15 ms a point, the
-worst cost seen here with eight runs sharing eight cores. The two-core
-budget is checked by running CI on two cores of this machine
-(`taskset -c 0,1 .ci/run`), where signoff runs two benches at a time. On a
-fresh clone of commit f7679dd with an empty HOME that took 37 min 29 s and
-73 CPU-minutes, for 563,106 time points, with 1,100 to 1,444 points an edge
-in the dead-time bench (2026-12-23).
+That run took 8 min 51 s and 64 CPU-minutes on eight cores of this machine,
+for 526,580 time points over 122 runs. The timer bench now steps finely
+over en, the bias kick and the trip, which corrected its figures by up to
+2.1 ns (doc/time_step.rst, section 4), and its rows sweep Vout and
+temperature at one corner of each process. The dead-time bench no longer
+runs a 9 us active window before its edge, so it fell from 232,000 to
+176,000 points. Each bench's `minutes` is three times its slowest run at
+15 ms a point, the worst cost seen here with eight runs sharing eight
+cores. The two-core budget was last checked on commit f7679dd with
+`taskset -c 0,1 .ci/run` (37 min 29 s for 563,106 points); this run has
+fewer points.
 
 doc/cycle100_tt.png shows one locked 100 mV cycle of the first delivery. It
 was not drawn again for this one.
