@@ -64,9 +64,10 @@ The subcircuit `uluboost` in spice/uluboost.spice has the ports below.
 
 The table below is signoff's spec/table.md from `signoff run
 signoff/uluboost.toml` in CI (`.ci/run` in a fresh clone of commit 823be0b
-with an empty HOME, 2026-12-23, verdict SIGNOFF FAIL only because two
-pending rows had nothing left to fail under them and the planted bias fault
-is not caught, both since written into signoff/pending). ulb_dly is
+with an empty HOME, 2026-12-23, verdict SIGNOFF FAIL only because the two
+overshoot rows of signoff/pending had nothing left to fail under them,
+since removed, and the planted bias fault was not caught, since listed in
+signoff/pending). ulb_dly is
 simulated from its extracted layout, every other block from its schematic.
 Rows without a figure belong to parts that are not built yet. Every unmet
 or unmeasured row is listed in signoff/pending with its best figure and
