@@ -256,8 +256,15 @@ removes the kick at enable, the core no longer creeps up, because the
 long stacks leak too little at a mid-rail pg. ibd stays below 20 nA at
 every corner, the bench prints no settling time and ready never rises
 (``signoff sim build/scratch/fault.toml bias --corner
-tt,ss_cold,ss_hot,ff_hot`` on the patched copy, 2026-12-23). The patch
-still applies, 60 lines earlier than written.
+tt,ss_cold,ss_hot,ff_hot`` on the patched copy, 2026-12-23). The sign-off
+fault check counts only a row that goes from a passing to a failing
+figure, so bias_startup no longer catches the fault, and that miss is
+listed in signoff/pending. The same slip runs the kick while the bias is
+disabled, where MNK ties the mirror gate, pulled to VDD, to the diode node,
+pulled to VSS. The disabled current is then 10.3 to 18.4 uA at tt against
+at most 1,000 nA (``signoff sim signoff/uluboost.toml idis --corner tt`` on
+a patched copy, 2026-12-23), so a second fault entry holds the same patch
+to idle_disabled.
 
 The det comparison stays on after ready is up and costs about 40 nA at
 tt. A scratch variant of the first cut that latched the filter and
