@@ -136,7 +136,12 @@ whose direct crossing is known, such a line through the points between
 speeds up as the junction capacitance falls, so the dead time reads early
 by that much. Samples 13 and 16 then read -0.21 and -0.24 ns (``signoff
 sim signoff/uluboost.toml dtedge --corner ss_cold --samples 30`` on the
-cells of commit 861878e, 2026-12-23, measured again from its raw files).
+cells of commit 861878e, 2026-12-23, measured again from its raw files). Where MP's gate swing bends LX down just before it
+conducts, so that a parabola through the window never reaches Vout while
+LX still rises at half its mean slope or more, a line through the same
+window is used. The 150 mV edge at tt (code 39, six legs) read -0.128 ns
+that way in a scratch run on commit 60cd314 (``signoff sim
+signoff/uluboost.toml dtedge --corner tt --samples 0``, 2026-12-23).
 
 6. Reworked bias, delay element and MN turn-off
 ===============================================
