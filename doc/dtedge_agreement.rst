@@ -140,7 +140,7 @@ cells of commit 861878e, 2026-12-23, measured again from its raw files). Where M
 conducts, so that a parabola through the window never reaches Vout while
 LX still rises at half its mean slope or more, a line through the same
 window is used. The 150 mV edge at tt (code 39, six legs) read -0.128 ns
-that way in a scratch run on commit 60cd314 (``signoff sim
+that way in a scratch run on the cells of commit 1d8df1d (``signoff sim
 signoff/uluboost.toml dtedge --corner tt --samples 0``, 2026-12-23).
 
 6. Reworked bias, delay element and MN turn-off
