@@ -48,11 +48,21 @@ build/layout/ulb_dly.mag: layout/ulb_dly.tcl
 # Controller for d_cosim
 # ----------------------------------------------------------------------------
 
-ctrl: build/ctrl/ulb_ctrl.vvp
+ctrl: build/ctrl/ulb_ctrl.vvp build/ctrl/ulb_ctrl_syn.spice
 
 build/ctrl/ulb_ctrl.vvp: $(RTL)
 	@mkdir -p build/ctrl
 	iverilog -g2012 -o $@ -s ulb_ctrl_cosim $(RTL)
+
+# synthesised netlist on the kit's cells, for the controller's power
+CELL_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+
+build/ctrl/ulb_ctrl_syn.spice: rtl/ulb_pkg.sv rtl/ulb_ctrl.sv rtl/ulb_ctrl_syn.ys python/uluboost/ctrl.py
+	@mkdir -p build/ctrl
+	ln -sf $(CELL_DIR)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/ctrl/sky130_fd_sc_hd_tt.lib
+	$(PYTHON) -m uluboost.ctrl ports $(CELL_DIR)/spice/sky130_fd_sc_hd.spice build/ctrl/sky130_fd_sc_hd_ports.v
+	TMPDIR=/tmp yosys -q -l build/ctrl/ulb_ctrl_syn.log -s rtl/ulb_ctrl_syn.ys
+	@grep -q '^\.SUBCKT ulb_ctrl_syn ' $@ || { echo "no .subckt ulb_ctrl_syn in $@"; rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

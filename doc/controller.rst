@@ -93,9 +93,12 @@ Bit 0 decided, lock asserted        9
 ---------------------
 
 ``sw`` is registered on the same edge as ``code``. The decoder index is the
-upper four bits of the new code plus 2, saturated at 63, so codes 0 to 5 all
+upper four bits of the new code plus 3, saturated at 63, so codes 0 to 4 all
 select the 20 mV setting. The table below is set from the codes that each
 corner's converter tracks at 20, 100 and 150 mV on the extracted ulb_dly.
+The lead of 3 rather than 2 gives code 5 its first leg, because the cycle
+model locks at 40 mV on codes 5 and 6 at ss_hot, where a lead of 2 left the
+40 mV dead time at the fixed maximum and the adaptive gain at zero.
 It is defined in function ``sw_decode`` of ``ulb_pkg``.
 
 ==========  ====  ===========

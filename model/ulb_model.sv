@@ -89,7 +89,7 @@ module ulb_model;
     real z, w, amp, phase, theta, v_dead;
     real t_diode, q_dead, q_hard;
     real r_p, tau_p, i_inf, t_on, q_on;
-    real t_res, q_res, q_vdd, q_vout;
+    real t_res, t_above, q_res, q_vdd, q_vout;
 
     // nFET ramp, Vin across L, R_L and MN
     r_n   = R_L + RON_N;
@@ -152,16 +152,21 @@ module ulb_model;
     i_off = -i_inf + (i_on + i_inf) * $exp(-t_on / tau_p);
     q_on  = -i_inf * t_on + (i_on + i_inf) * tau_p * (1.0 - $exp(-t_on / tau_p));
 
-    // turn-off residue: forward current finishes in the body diode and holds
-    // LX above Vout, reverse current rings LX down into the damper
-    if (i_off > 0.0) begin
-      t_res  = i_off * L / (VOUT + VDIODE - vin);
-      q_res  = 0.5 * i_off * t_res;
-      cmp_hi = (t_res > TCMP);
+    // turn-off residue: forward current rings LX up, finishes in the body
+    // diode once LX reaches Vout + Vdiode, and LX rings back down to Vout;
+    // reverse current rings LX down into the damper at once
+    if (i_off > 0.0 && i_off * z > VDIODE) begin
+      t_res   = i_off * L / (VOUT + VDIODE - vin);
+      q_res   = 0.5 * i_off * t_res;
+      t_above = t_res + $acos((VOUT - vin) / (VOUT + VDIODE - vin)) / w;
+    end else if (i_off > 0.0) begin
+      q_res   = 0.0;
+      t_above = 2.0 * $atan(i_off * z / (VOUT - vin)) / w;
     end else begin
-      q_res  = i_off * $sqrt(L * CX);
-      cmp_hi = 1'b0;
+      q_res   = i_off * $sqrt(L * CX);
+      t_above = 0.0;
     end
+    cmp_hi = (t_above > TCMP);
 
     // leakage over the whole cycle: MN from the input side, MP from the
     // storage node into LX, which the damper holds at Vin

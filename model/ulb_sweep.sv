@@ -37,31 +37,37 @@ module ulb_sweep;
   // Dead-time loss against the body-diode formula
   // --------------------------------------------------------------------------
 
-  // The loss of the fixed maximum dead time over an accurate one, from the
-  // model's energies at the codes of the adaptive lock, against Vdiode times
-  // the current at the crossing times the excess dead time times fs. Both
-  // settings run the same codes, so that the code step, which moves the
-  // turn-off residue by more than the dead time at 20 mV, stays out.
+  // The fixed maximum dead time against an accurate one that ends as LX
+  // reaches Vout, at the codes of the adaptive lock for both, against
+  // Vdiode times the current at the crossing times the excess times fs. The
+  // diode figure is the body-diode loss over the excess. The total figure is
+  // the whole loss difference, in which the lower current left for MP also
+  // shrinks the turn-off residue at the same code.
   task automatic dead_loss(input real vin, input string name);
-    real loss, formula, excess, current;
+    real diode, total, formula, excess, current;
     int  codes [2];
     model.locked(vin, model.ADAPTIVE, 1'b0);
     codes[0] = model.code_low;
     codes[1] = model.code_high;
-    loss     = 0.0;
+    diode    = 0.0;
+    total    = 0.0;
     formula  = 0.0;
     for (int pass = 0; pass < 2; pass++) begin
       model.cycle(vin, 6'(codes[pass]), model.ACCURATE, 1'b0);
-      loss += 0.5 * (model.e_out - model.e_in) * model.F_S;
+      total += 0.5 * (model.e_out - model.e_in) * model.F_S;
+      diode -= 0.5 * model.e_dead * model.F_S;
       model.cycle(vin, 6'(codes[pass]), model.FIXED, 1'b0);
-      loss    += 0.5 * (model.e_in - model.e_out) * model.F_S;
+      total   += 0.5 * (model.e_in - model.e_out) * model.F_S;
+      diode   += 0.5 * model.e_dead * model.F_S;
       excess   = model.t_dead - model.t_acc;
       current  = model.i_acc;
       formula += 0.5 * model.VDIODE * current * excess * model.F_S;
     end
-    $display("deadloss vin_mv %0.1f model_nw %0.4f formula_nw %0.4f excess_ns %0.4f i_acc_ma %0.4f",
-             vin * 1e3, loss * 1e9, formula * 1e9, excess * 1e9, current * 1e3);
-    $display("figure %s = %0.4f", name, 100.0 * (loss - formula) / formula);
+    $display("deadloss vin_mv %0.1f diode_nw %0.4f total_nw %0.4f formula_nw %0.4f excess_ns %0.4f i_acc_ma %0.4f",
+             vin * 1e3, diode * 1e9, total * 1e9, formula * 1e9, excess * 1e9,
+             current * 1e3);
+    $display("figure deadloss%s_err_pct = %0.4f", name, 100.0 * (diode - formula) / formula);
+    $display("figure deadtotal%s_err_pct = %0.4f", name, 100.0 * (total - formula) / formula);
   endtask
 
   // --------------------------------------------------------------------------
@@ -82,9 +88,9 @@ module ulb_sweep;
     $display("figure eff100_noctrl_pct = %0.4f", model.efficiency);
     $display("figure code100_low = %0d", model.code_low);
 
-    dead_loss(0.020, "deadloss20_err_pct");
-    dead_loss(0.040, "deadloss40_err_pct");
-    dead_loss(0.100, "deadloss100_err_pct");
+    dead_loss(0.020, "20");
+    dead_loss(0.040, "40");
+    dead_loss(0.100, "100");
     $finish;
   end
 

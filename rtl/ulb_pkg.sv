@@ -8,7 +8,7 @@ package ulb_pkg;
 
   localparam logic [5:0] CODE_MAX   = 6'd63;
   localparam logic [5:0] CODE_START = 6'b100000;
-  localparam int         INDEX_LEAD = 2;
+  localparam int         INDEX_LEAD = 3;
 
   // --------------------------------------------------------------------------
   // Dead-time decoder table
@@ -40,7 +40,7 @@ package ulb_pkg;
     endcase
   endfunction
 
-  // Upper four bits of the code plus two, saturated at 63
+  // Upper four bits of the code plus three, saturated at 63
   function automatic logic [3:0] sw_index(input logic [5:0] code);
     logic [6:0] lead;
     lead = {1'b0, code} + 7'(INDEX_LEAD);

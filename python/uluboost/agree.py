@@ -100,7 +100,8 @@ def bench(environment, root, log):
         raise MeasureError(f"{missing.args[0]} is not set") from None
 
     # the converter runs take the controller as RTL, so the model leaves it out
-    values = model.parameters(environment, folder, log, controller=False)
+    values, block_points = model.parameters(environment, folder, log,
+                                            controller=False)
     with open(os.path.join(folder, model.HEADER), "w") as handle:
         handle.write(model.header_text(values, corner))
     modelled, _ = model.run(root, folder, log)
@@ -118,7 +119,8 @@ def bench(environment, root, log):
         low = int(modelled["code40_low"])
         log.append(f"model's 40 mV pair {low} and {low + 1}")
         figures.append(("code40_diff", code_difference(codes, low)))
-    return figures + [("points_converter", points)]
+    return figures + [("points_converter", points),
+                      ("points", points + block_points)]
 
 
 def main():

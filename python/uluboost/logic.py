@@ -35,6 +35,7 @@ def parse(text):
 
 
 def simulate(root, folder):
+    folder = os.path.abspath(folder)
     binary = os.path.join(folder, "logic_tb.vvp")
     command = ["iverilog", "-g2012", "-I", os.path.join(root, PARAMETERS),
                "-o", binary, "-s", "logic_tb"]

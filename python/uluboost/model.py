@@ -38,7 +38,8 @@ PARAMETERS = (
 
 FIGURES = ("gain40_pt", "code40_low", "eff100_pct", "eff100_noctrl_pct",
            "code100_low", "deadloss20_err_pct", "deadloss40_err_pct",
-           "deadloss100_err_pct")
+           "deadloss100_err_pct", "deadtotal20_err_pct", "deadtotal40_err_pct",
+           "deadtotal100_err_pct")
 
 LINE = re.compile(r"^(sweep|fixed) vin_mv (\S+) code_low (\d+) code_high (\d+) "
                   r"eff_pct (\S+) pcontrol_uw (\S+) dterr_ns (\S+) izcs_ma (\S+)$")
@@ -111,6 +112,7 @@ def parse(text):
 
 def run(root, folder, log):
     """Compile and run the sweep against the include in folder."""
+    folder = os.path.abspath(folder)
     binary = os.path.join(folder, "ulb_sweep.vvp")
     compile_ = subprocess.run(
         ["iverilog", "-g2012", "-I", folder, "-o", binary, "-s", "ulb_sweep"]
@@ -135,7 +137,7 @@ def run(root, folder, log):
 # ----------------------------------------------------------------------------
 
 def parameters(environment, folder, log, controller=True):
-    """Block simulations of the corner; the controller's power when asked."""
+    """Block simulations of the corner, and their time points."""
     from . import ctrl, params
 
     try:
@@ -144,16 +146,17 @@ def parameters(environment, folder, log, controller=True):
         raise MeasureError("SIGNOFF_VDD is not set") from None
     blocks = os.path.join(folder, "blocks")
     os.makedirs(blocks, exist_ok=True)
-    values = dict(params.extract(environment, blocks, log))
-    values["vout"] = vout
+    values, points = params.run(environment, blocks, log)
+    values = dict(values, vout=vout)
     if controller:
         logic = os.path.join(folder, "ctrl")
         os.makedirs(logic, exist_ok=True)
-        values["pctrl"] = ctrl.power(environment, logic, log)
+        values["pctrl"], _, more = ctrl.run(environment, logic, log)
+        points += more
     else:
         # the converter runs take the controller as RTL, which draws nothing
         values["pctrl"] = 0.0
-    return values
+    return values, points
 
 
 def bench(environment, root, log):
@@ -162,12 +165,12 @@ def bench(environment, root, log):
         corner = environment["SIGNOFF_CORNER"]
     except KeyError as missing:
         raise MeasureError(f"{missing.args[0]} is not set") from None
-    values = parameters(environment, folder, log)
+    values, points = parameters(environment, folder, log)
     with open(os.path.join(folder, HEADER), "w") as handle:
         handle.write(header_text(values, corner))
     log.extend(f"{name} = {values[name]:.6g} {unit}" for name, unit, _ in PARAMETERS)
     figures, _ = run(root, folder, log)
-    return list(figures.items())
+    return list(figures.items()) + [("points", points)]
 
 
 def main():

@@ -53,7 +53,7 @@ module tb_ulb_ctrl;
 
   function automatic logic [6:0] expected_sw(input int value);
     int index;
-    index = ((value + 2 > 63) ? 63 : value + 2) / 4;
+    index = ((value + 3 > 63) ? 63 : value + 3) / 4;
     return 7'((1 << legs_at_index[index]) - 1);
   endfunction
 
@@ -399,7 +399,7 @@ module tb_ulb_ctrl;
     check(codes_seen == 64, "every code seen with its decoder output");
 
     // Decoder spot values
-    check(expected_sw(5) == 7'd0 && expected_sw(6) == 7'b0000001 && expected_sw(61) == 7'b1111111,
+    check(expected_sw(4) == 7'd0 && expected_sw(5) == 7'b0000001 && expected_sw(61) == 7'b1111111,
           "decoder table self-test");
 
     // Disable and bias hold
