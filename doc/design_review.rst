@@ -48,7 +48,7 @@ R7    A mismatch bench at one fixed code can pass      medium   dtedge runs both
 R8    LX reaches Vout + 0.65 V and -0.7 V across the   medium   No change: a cascode would double the switch   vdg and vds figures printed by conv20 and
       thin-oxide switches.                                      width and gate charge. The damper and the      conv150
                                                                 comparator input are thick oxide.
-R9    A model without control power cannot agree with  high     The model takes the VDD charge per cycle, the  model_agreement (model not built yet)
+R9    A model without control power cannot agree with  high     The model takes the VDD charge per cycle, the  model_agreement (agree bench, every corner)
       the transistors within 2 points.                          quiescent current and the leakage.
 R10   Without a maximum step a converter run takes     medium   Each converter bench sets a 10 ns maximum      CPU time in each converter log
       over 300k points.                                         step and places time points every 0.5 ns in
@@ -73,9 +73,9 @@ S2    With EN rising just after a CLK fall, bias_en    high     EN starts the bi
       and the synchroniser push lock to 12.5 or 13.5            register is the second synchroniser stage,     50 ns after a CLK fall
       cycles, and the benches fixed no EN phase.                and every lock bench raises EN 50 ns after a
                                                                 CLK fall.
-S3    At 40 mV the code can settle in the shared       medium   The decoder is indexed by the upper four bits  RTL testbench (decoder index), the 40 mV lock
-      20 mV group, where adaptive and fixed dead time           of code + 2, saturated, so only codes 0 to 5   code in the model (not built yet)
-      are identical.                                            share the 20 mV setting.
+S3    At 40 mV the code can settle in the shared       medium   The decoder is indexed by the upper four bits  RTL testbench (decoder index), adaptive_gain_40
+      20 mV group, where adaptive and fixed dead time           of code + 3, saturated, so only codes 0 to 4   (model bench, every corner), code40_agreement
+      are identical.                                            share the 20 mV setting (failure note 32).     (agree bench, tt)
 ===== ================================================ ======== ============================================== ==============================================
 
 3. Review of the first delivery
@@ -111,8 +111,11 @@ D4    Lock was defined from the turn-off current, so   medium-  Lock is the firs
       the current rows were circular.                  high     high; LOCK falling again fails the run.        LOCK high, LOCK dropping after lock), lock rows
 D5    ready rose during the start-up kick of the       medium   ready waits for the core current and a lag     bias_ready_margin and bias_ready_hold, 30
       bias.                                                     comparison, then holds with hysteresis.        samples at every corner
-D6    pctrl left out the VOUT-fed pFET drivers and     medium   pctrl adds the current from VOUT other than    control_power; the controller's own power
-      the controller.                                           MP's drain current (pdrv_uw).                  comes with its synthesised netlist (not built)
+D6    pctrl left out the VOUT-fed pFET drivers and     medium   pctrl adds the current from VOUT other than    control_power; controller_power (ctrl bench,
+      the controller.                                           MP's drain current (pdrv_uw). The controller's every corner); model_efficiency with the
+                                                                power comes from its synthesised netlist on    controller (model bench, every corner)
+                                                                the kit's cells (ctrl bench), and the model
+                                                                adds it.
 D7    The code-0 on-time put the 20 mV lock at code    medium   The timer was reworked twice more (gate-oxide  timer rows at every process over supply and
       0 or 1 at ss_cold.                                        ramp, diffusion threshold, unit DAC cells),    temperature, and crossing; the code log of
                                                                 and its bench steps finely over en, the bias   conv20
@@ -125,6 +128,9 @@ D9    Floating bias nodes drew crowbar current in      critical The cause was dl
       every idle period at ss, 2.0 V.                           leaks 1.6 uA at ss, 2.0 V, 70 C; replaced.     disabled_current (idis), every corner and over
                                                                 Every bias node is also tied to a rail when    supply and temperature
                                                                 its block is off.
-D10   A model-script fault is not a circuit fault.     medium   Not built in this delivery.                    (model bench not built)
-D11   The 40 mV lock code is not checked.              low      Not built in this delivery.                    (agree bench not built)
+D10   A model-script fault is not a circuit fault.     medium   The MN width loses a zero in ulb_nsw, whose    fault mn_width_dropped_zero on
+                                                                block runs feed the model's on-resistance.     model_efficiency (every corner)
+D11   The 40 mV lock code is not checked.              low      At tt the agree bench runs the transistor      code40_agreement (agree bench, tt)
+                                                                converter at 40 mV and compares its locked
+                                                                codes with the model's pair.
 ===== ================================================ ======== ============================================== ==============================================

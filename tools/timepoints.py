@@ -12,10 +12,14 @@ POINTS = re.compile(r"^Transient timepoints = (\d+)", re.MULTILINE)
 
 def main(folder):
     rows = []
-    for log in sorted(pathlib.Path(folder).glob("spec/*/*/*.log")):
-        counts = [int(count) for count in POINTS.findall(log.read_text(errors="replace"))]
+    # command benches keep their decks' logs in folders of their own
+    for run in sorted(pathlib.Path(folder).glob("spec/*/*")):
+        if not run.is_dir():
+            continue
+        counts = [int(count) for log in sorted(run.rglob("*.log"))
+                  for count in POINTS.findall(log.read_text(errors="replace"))]
         if counts:
-            rows.append((sum(counts), log.parent.parent.name, log.parent.name))
+            rows.append((sum(counts), run.parent.name, run.name))
     if not rows:
         print(f"timepoints: no run log with time points under {folder}")
         return 1
