@@ -31,11 +31,14 @@ of MN's channel current, ``tn_off`` after its gate falls through VDD/2.
 4. pFET ramp-down. MP conducts for the coded on-time,
    ton = ton_0 + code (ton_63 - ton_0) / 63, with Vin - Vout across L, R_L
    and MP. The current at MP gate-off is the turn-off current.
-5. Turn-off residue. A forward current finishes in the body diode and holds
-   LX above Vout for L I / (Vout + Vdiode - Vin). The comparator reads high
-   when that lasts beyond ``tcmp``, the time from MP gate-off to its strobe.
-   A reverse current rings LX down into the damper, and the comparator reads
-   low.
+5. Turn-off residue. A forward current rings LX up, finishes in the body
+   diode for L I / (Vout + Vdiode - Vin), and LX then rings back down to
+   Vout in sqrt(L Cx) acos((Vout - Vin) / (Vout + Vdiode - Vin)). A current
+   too small to reach the diode keeps LX above Vout for the half ring
+   2 atan(I Z / (Vout - Vin)) / w. The comparator reads high when LX is
+   still above Vout at ``tcmp``, the time from MP gate-off to its strobe.
+   A reverse current rings LX down into the damper, and the comparator
+   reads low.
 
 The input energy is Vin times the charge through the inductor, as the
 converter testbench measures it, and the output energy is Vout times the
@@ -97,14 +100,19 @@ gain40_pt             efficiency with the decoder minus efficiency with the fixe
                       dead time at 40 mV, both with the controller's power
 eff100_pct            efficiency at 100 mV with the controller's power
 eff100_noctrl_pct     the same without the controller, as the transistor converter runs it
-deadlossN_err_pct     the model's loss of the fixed maximum dead time over an accurate one,
-                      against Vdiode I terr fs, relative, at N = 20, 40 and 100 mV
+deadlossN_err_pct     the model's body-diode loss of the fixed maximum dead time over an
+                      accurate one, against Vdiode I terr fs, relative, at N = 20, 40 and
+                      100 mV
+deadtotalN_err_pct    the same with the whole loss difference in place of the diode loss
 code40_low            the lower code of the 40 mV pair
 ===================== =======================================================================
 
 The dead-time loss is compared at the codes of the adaptive lock for both
 settings, because at 20 mV one code step moves the turn-off residue by more
-than the dead time does. The reference is an accurate dead time that ends as
+than the dead time does. The diode figure is the one held by the own rows.
+The total figure also carries the change of the turn-off residue that the
+lower current left for MP brings at the same code, which at 20 mV is of the
+size of the dead-time loss itself. The reference is an accurate dead time that ends as
 LX reaches Vout, so that terr = tfix - tacc as in the reference paper on
 dead-time losses (Section III, equation 6). The difference between the fixed
 and the adaptive setting is not used, because at 20 mV the adaptive setting

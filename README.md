@@ -39,7 +39,13 @@ capacitance extraction (doc/ulb_dly_layout.png).
 | ulb_bias | 50 nA beta multiplier with strong-inversion mirror stacks, start-up, enable and a ready flag |
 | ulb_damp | thick-oxide ring damper from LX to VIN |
 | ulb_seq | NON gating, strobe and clear pulses, damper and active-window enables, damper held from run low until the first NON |
-| ulb_ctrl | binary search and tracking of the 6-bit code, decoder to the seven legs |
+| ulb_ctrl | binary search and tracking of the 6-bit code, decoder to the seven legs; synthesised and routed by the stock sky130hd OpenROAD flow (flow/run.sh) |
+
+The real-number model of one switching cycle is model/ulb_model.sv
+(doc/cycle_model.rst). Its parameters come from block simulations of the
+cells above at each corner (python/uluboost/params.py and ctrl.py), and the
+controller's logic bench runs the RTL around it. The datasheet is
+doc/datasheet.rst.
 
 ## 2. Ports
 
@@ -63,15 +69,13 @@ The subcircuit `uluboost` in spice/uluboost.spice has the ports below.
 ## 3. Results
 
 The table below is signoff's spec/table.md from `signoff run
-signoff/uluboost.toml` in CI (`.ci/run` in a fresh clone of commit 823be0b
-with an empty HOME, 2026-12-23, verdict SIGNOFF FAIL only because the two
-overshoot rows of signoff/pending had nothing left to fail under them,
-since removed, and the planted bias fault was not caught, since listed in
-signoff/pending). ulb_dly is
-simulated from its extracted layout, every other block from its schematic.
-Rows without a figure belong to parts that are not built yet. Every unmet
-or unmeasured row is listed in signoff/pending with its best figure and
-attempts.
+signoff/uluboost.toml` in CI (`.ci/run` in a fresh clone of commit fbfea1a
+with an empty HOME and eight cores, 2026-12-23, CI exit 0, verdict SIGNOFF
+OPEN, with only the rows and the fault of signoff/pending left open).
+ulb_dly is simulated from its extracted layout, every other block from its
+schematic; the model rows are the cycle model's and the logic and flow rows
+the controller's. Every unmet row is listed in signoff/pending with its
+best figure and attempts.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -85,21 +89,21 @@ attempts.
 | Dead-time error (pFET gate-on minus LX crossing Vout), Vin 20 mV | at least -1, at most 2 | 0.9337 | ns | ss_hot | 0.26649 | 0.9337 | met on the schematic |
 | Dead-time error (pFET gate-on minus LX crossing Vout), Vin 150 mV | at least -0.5, at most 1 | -0.24326 | ns | tt | -0.24326 | -0.020954 | met on the schematic |
 | Dead-time error at Vin 20 mV under mismatch, delay-element bench | at least -1, at most 2 | 0.18055 | ns | tt sample 10 | 0.18055 | 0.53967 | met on the schematic |
-| Dead-time error at Vin 150 mV under mismatch, delay-element bench | at least -0.5, at most 1 | -0.33285 | ns | tt sample 11 | -0.33285 | -0.11956 | met on the schematic |
+| Dead-time error at Vin 150 mV under mismatch, delay-element bench | at least -0.5, at most 1 | -0.34437 | ns | tt sample 11 | -0.34437 | -0.12108 | met on the schematic |
 | Switching cycles from enable to lock, bias cold, Vin 20 mV | at most 12 | 10 | cycles | ss_cold | 9 | 10 | met on the schematic |
 | Switching cycles from enable to lock, bias cold, Vin 100 mV | at most 12 | 10 | cycles | ss_cold | 9 | 10 | met on the schematic |
 | Switching cycles from enable to lock, bias cold, Vin 150 mV | at most 12 | 10 | cycles | ss_cold | 9 | 10 | met on the schematic |
 | Bias current within 5% of final, from enable with every node at 0 V | at most 20 | 10.663 | us | ss_cold | 3.8298 | 10.663 | met on the schematic |
 | Current from Vout while disabled, 37 C, stretch | at most 100 | 8.3953 | nA | ff_hot temp=37 | 0.6419 | 8.3953 | met on the schematic (stretch) |
-| Efficiency gain over fixed maximum dead time at Vin 40 mV, model | at least 1 |  | points |  |  |  | not measured |
-| Model minus transistor efficiency at Vin 100 mV | at least -2, at most 2 |  | points |  |  |  | not measured |
-| Self-checking bench of the controller around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Icarus reset test: output bits unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Detailed-route violations of the controller, stock sky130hd flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Efficiency gain over fixed maximum dead time at Vin 40 mV, model | at least 1 | 5.0436 | points | ff_hot | 5.0436 | 6.5191 | met on the schematic |
+| Model minus transistor efficiency at Vin 100 mV | at least -2, at most 2 | -0.33407 | points | tt | -0.33407 | -0.26173 | met on the schematic |
+| Self-checking bench of the controller around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Icarus reset test: output bits unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Detailed-route violations of the controller, stock sky130hd flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at the slow corner, 5% derate | at least 0 | 996.33 | ns | tt | 996.33 | 996.33 | met |
+| Worst setup slack at the fast corner, 5% derate | at least 0 | 998.67 | ns | tt | 998.67 | 998.67 | met |
+| Worst hold slack at the slow corner, 5% derate | at least 0 | 0.8486 | ns | tt | 0.8486 | 0.8486 | met |
+| Worst hold slack at the fast corner, 5% derate | at least 0 | 0.2465 | ns | tt | 0.2465 | 0.2465 | met |
 | Time points of the 16-cycle converter run at 100 mV | at most 32000 | 18524 |  | ss_hot | 17648 | 18524 | met on the schematic |
 | Time points of the 16-cycle converter run at 20 mV | at most 32000 | 17536 |  | ss_hot | 16602 | 17536 | met on the schematic |
 | Time points of the 16-cycle converter run at 150 mV | at most 32000 | 19988 |  | ss_hot | 19220 | 19988 | met on the schematic |
@@ -110,7 +114,7 @@ attempts.
 | Current from Vout while disabled, Vout 1.6 and 2.0 V, 0 and 70 C | at most 1000 | 32.09 | nA | ff_hot temp=70 vdd=2.0 | 0.57427 | 32.09 | met on the schematic |
 | Current from VDD over the idle part of the locked cycles, Vin 100 mV | at most 500 | 272.74 | nA | ff_hot | 191.03 | 272.74 | met on the schematic |
 | Dead-time error at Vin 20 mV under mismatch, delay-element bench, outer corners | at least -1, at most 2 | 0.96042 | ns | ss_cold sample 22 | 0.043453 | 0.96042 | met on the schematic |
-| Dead-time error at Vin 150 mV under mismatch, delay-element bench, outer corners | at least -0.5, at most 1 | -0.15441 | ns | ff_hot sample 18 | -0.15441 | 0.086643 | met on the schematic |
+| Dead-time error at Vin 150 mV under mismatch, delay-element bench, outer corners | at least -0.5, at most 1 | -0.15441 | ns | ff_hot sample 18 | -0.15441 | 0.082213 | met on the schematic |
 | LX above Vout over the locked cycles, Vin 100 mV | at most 0.5 | 0.3089 | V | ss_cold | 0.134 | 0.3089 | met on the schematic |
 | LX above Vout over the locked cycles, Vin 20 mV | at most 0.5 | 0.43416 | V | ss_hot | 0.13764 | 0.43416 | met on the schematic |
 | LX above Vout over the locked cycles, Vin 150 mV | at most 0.5 | 0.27529 | V | ss_cold | 0.13726 | 0.27529 | met on the schematic |
@@ -124,89 +128,101 @@ attempts.
 | Timer step from code 31 to 32, the largest carry | at least 1.6, at most 2.4 | 2.23 | ns | ss_cold temp=70 vdd=1.6 | 1.97 | 2.23 | met on the schematic |
 | Timer on-time at code 63, 126 ns plus the least offset | at least 129 | 127.9 | ns | ff_hot temp=0 vdd=2.0 | 127.9 | 145.2 | missed on the schematic |
 | Timer one-shot with the bias off | at most 300 | 298.78 | ns | ss_cold temp=70 vdd=1.6 | 206.49 | 298.78 | met on the schematic |
+| Controller power from VDD over a search, synthesised netlist | at most 1 | 0.077222 | uW | ff_hot | 0.034187 | 0.077222 | met |
+| Efficiency at Vin 100 mV with the controller's power, model | at least 70 | 78.332 | % | ff_hot | 78.332 | 85.262 | met on the schematic |
+| Body-diode loss of the fixed maximum dead time against Vdiode I terr fs, Vin 20 mV, model | at least -10, at most 10 | -9.1297 | % | ss_hot | -9.1297 | -3.6749 | met on the schematic |
+| Body-diode loss of the fixed maximum dead time against Vdiode I terr fs, Vin 40 mV, model | at least -10, at most 10 | -9.8381 | % | ss_hot | -9.8381 | -6.5576 | met on the schematic |
+| Body-diode loss of the fixed maximum dead time against Vdiode I terr fs, Vin 100 mV, model | at least -10, at most 10 | -4.9582 | % | ss_hot | -4.9582 | -3.4968 | met on the schematic |
+| Transistor 40 mV lock codes against the model's pair, largest distance | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-`signoff run signoff/ulb_dly.toml` passes DRC, LVS, extraction and
-leg_resolution (smallest delay step per added leg 36.3 ps at ss_cold), and
-the planted leg cut is caught (SIGNOFF PASS in the same CI run). The drawn
-block measures 11,577 um2.
+`signoff run signoff/ulb_dly.toml` passed DRC, LVS, extraction and
+leg_resolution in the same run (SIGNOFF PASS), and the planted leg cut was
+caught. The drawn block measures 11,577 um2.
 
-The main changes against the first delivery are the drawn ulb_dly, the
-reworked timer, the bias ready flag, rail ties in every block that is off,
-leak-free delay cells in ulb_seq and hvt pull-ups in the drivers, which took
-the disabled current at ff_hot from 1,770 nA (ss_cold, first delivery) and
-604 nA to at most 8.4 nA at 37 C. MN is turned off through a copy of the
-stages that close MP, so the fixed part of the dead time follows supply,
-temperature and process, and the 150 mV dead time sits at -0.24 to
--0.02 ns, where LX passes Vout by at most 0.28 V (doc/failures/27). The
-bias mirrors run in strong inversion, and ulb_dly takes its leg current
-through matched stacks and a four-unit diode and sets its on-latch from a
-gate that trips at a fixed fraction of VDD. The 20 mV sigma under mismatch
-fell from 0.28 to 0.10 ns at tt (doc/failures/25, 26). The damper is held
-from run low until the first NON, because the comparator's hold cells power
-up in either state (doc/failures/29, 30). Control power counts the
-VOUT-fed pFET drivers (pdrv_uw), but not yet the controller, whose netlist
-is not built. Lock is read from the LOCK pin. The comparator's output
-latches are hold cells on 30 fF, because ngspice flipped the cross-coupled
-NOR2 latches inside one time step, and the damper is enabled only while
-the MP gate is high (doc/failures/23). The controller's outputs reach the
-analog side 250 ns after the Verilog event, so that d_cosim never cuts a
-step back (doc/failures/22).
+The main changes against the second delivery are the parts of the third:
 
-Each run is budgeted by time points, not by seconds. The step window of
-benches/stepwindow.inc replaced the 0.5 ns breakpoint grid, and the
-converter and modes runs set chgtol to 5e-14 C and use KLU
-(doc/time_step.rst). The table below gives the time points of the same CI
+- The cycle model (model/ulb_model.sv) agrees with the transistor
+  converter at 100 mV within -0.26 to -0.33 points at the four corners, and
+  gives 5.0 to 6.5 points of adaptive gain at 40 mV. At tt the transistor
+  converter at 40 mV locks on the model's codes 7 and 8.
+- The model's comparator decision now counts LX ringing back to Vout after
+  the diode stops, which moved its lock codes up by one or two to the
+  transistors' (doc/failures/31).
+- The decoder index takes the code plus 3 (was 2), so code 5 takes the
+  first leg. Without it the model locked at 40 mV on codes 4 and 5 at
+  ss_hot, both at the fixed maximum dead time, with no adaptive gain
+  (doc/failures/32). No locked code of the converter benches changes its
+  legs.
+- The controller's power comes from its synthesised netlist on the kit's
+  cells in ngspice, 34 to 77 nW over a search (ctrl bench). With it the
+  control power at 100 mV and tt is 3.01 uW, against 2.96 uW without it.
+  The converter runs take the controller as RTL, which draws no power,
+  because its netlist in every time point would roughly triple a run's
+  cost.
+- The logic bench runs the RTL around the model at 20, 40, 100 and 150 mV
+  (252 checks, no failure), the reset test in Icarus finds no unknown
+  output bit, and the stock flow routes the controller with no violation,
+  a worst hold slack of 0.25 ns at the fast corner and 1,574 um2 of cells.
+- The planted MN width slip drops the model's efficiency at 100 mV to 61 %
+  at tt and is caught; the planted search slip is caught by the logic
+  bench.
+
+Each run is budgeted by time points, not by seconds. The table below gives
+the time points of the same CI run (tools/timepoints.py, which now also
+counts the decks of the command benches).
+
+| Bench | Runs | Time points | Budget |
+|---|---|---|---|
+| eff100 | 4 | 17,648 to 18,524 | 32,000 |
+| conv20 | 4 | 16,602 to 17,536 | 32,000 |
+| conv150 | 4 | 19,220 to 19,988 | 32,000 |
+| modes | 4 | 14,817 to 15,992 | 40,000 |
+| dtedge | 94 | 917 to 1,022 an edge at the nominal corners | 1,500 an edge |
+| tmr | 12 | 5,390 to 6,401 | none |
+| model | 4 | 11,020 to 11,439 (block runs and controller) | none |
+| agree | 4 | 27,167 to 28,246, 44,630 at tt with the 40 mV run | none |
+| ctrl | 4 | 1,638 to 1,798 | none |
+
+That run took 17 min 48 s and 108 CPU-minutes on eight cores of this
+machine, for 705,714 time points over 134 runs, and the fault reruns on
+top. The second delivery's CI took 8 min 51 s and 64 CPU-minutes. Each
+bench's `minutes` is three times its slowest run at about 15 ms a point.
+TWOCORE
+
+doc/cycle100_tt.png shows locked cycle 14 of eff100 at tt from the same
 run.
-
-| Bench | Runs | Time points | Budget | First delivery |
-|---|---|---|---|---|
-| eff100 | 4 | 17,648 to 18,524 | 32,000 | about 74,000 |
-| conv20 | 4 | 16,602 to 17,536 | 32,000 | about 75,000 |
-| conv150 | 4 | 19,220 to 19,988 | 32,000 | about 74,000 |
-| modes | 4 | 14,817 to 15,992 | 40,000 | about 89,000 |
-| dtedge | 94 | 917 to 1,022 an edge at the nominal corners, 1,721 to 2,160 a run | 1,500 an edge | not counted |
-| tmr | 12 | 5,390 to 6,401 | none | not counted |
-
-CI prints the time points of every run and their sum (tools/timepoints.py).
-That run took 8 min 51 s and 64 CPU-minutes on eight cores of this machine,
-for 526,580 time points over 122 runs. The timer bench now steps finely
-over en, the bias kick and the trip, which corrected its figures by up to
-2.1 ns (doc/time_step.rst, section 4), and its rows sweep Vout and
-temperature at one corner of each process. The dead-time bench no longer
-runs a 9 us active window before its edge, so it fell from 232,000 to
-176,000 points. Each bench's `minutes` is three times its slowest run at
-15 ms a point, the worst cost seen here with eight runs sharing eight
-cores. The two-core budget was last checked on commit f7679dd with
-`taskset -c 0,1 .ci/run` (37 min 29 s for 563,106 points); this run has
-fewer points.
-
-doc/cycle100_tt.png shows one locked 100 mV cycle of the first delivery. It
-was not drawn again for this one.
 
 ## 4. Set-up and use
 
 Two commands do all the set-up on a fresh machine of this project's kind
 (SKY130 under PDK_ROOT, ngspice 45 with d_cosim, Icarus Verilog 13, xschem,
-Magic and the sign-off command on PATH). The first passes the tests, the second
-runs the main job, which builds every netlist, the ulb_dly layout and the
-controller and then signs the drawn delay element and the converter off:
+Magic, Yosys, OpenROAD and OpenSTA and the sign-off command on PATH, and
+OpenROAD-flow-scripts under FLOW_HOME). The first passes the tests, the
+second runs the main job, which builds every netlist, the ulb_dly layout and
+the controller with its synthesised netlist and then signs the drawn delay
+element and the converter off:
 
     python3 -m pip install -e . && make test
     python3 -m pip install -e . && make signoff
 
-`make test` runs the controller's Icarus testbench and the pytest suite of
-the measurement package. CI runs .ci/run, which installs what it uses, runs
+`make test` runs the controller's Icarus testbench, the logic bench around
+the cycle model at the committed typical parameters and the pytest suite. CI runs .ci/run, which installs what it uses, runs
 `make test` and then `signoff run` on every configuration in signoff/.
 
 The sign-off command `signoff` is a required tool of this project. Its last
 line is the verdict, and only `SIGNOFF PASS` means signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
-signoff/pending, which CI prints. matplotlib is needed only for
-tools/plot_cycle.py.
+signoff/pending, which CI prints. matplotlib, which pip installs with the
+package, is needed only for the plot scripts in tools/.
 
 Two longer runs are make targets outside CI. `make reference` runs conv20
 and conv150 against reference runs on a 0.1 ns breakpoint grid at tt and
 ss_cold (doc/time_step.rst), and `make crossings` runs the short block
 benches at the supply, temperature and resistor-capacitor combinations that
 the corners do not pair. `make timer-schematic` rewrites cells/ulb_tmr.sch
-from tools/ulb_tmr_sch.py.
+from tools/ulb_tmr_sch.py. `make model-params` rewrites the committed
+typical parameters of the model, model/tt/ulb_params.svh, from the model
+bench at tt. The datasheet's plots come from
+`python3 tools/plot_datasheet.py build/signoff/uluboost doc` and
+`python3 tools/plot_cycle.py RAW 14 doc/cycle100_tt.png` after a whole
+sign-off run, and its area estimates from `python3 tools/block_area.py`.
