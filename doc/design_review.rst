@@ -121,9 +121,9 @@ D7    The code-0 on-time put the 20 mV lock at code    medium   The timer was re
                                                                 and its bench steps finely over en, the bias   conv20
                                                                 kick and the trip (time-step document).
 D8    The dead time had not been shown to converge     medium   A 2 ns sine over the 20 mV ramp, a 400 ns      conv20, conv150 and dtedge against the
-      in time step.                                             sine over the MN on-time and trtol 3 in the    reference runs (time-step document); one
-                                                                dead-time bench: within 0.031 ns at 20 mV      150 mV cycle at ss_cold 0.054 ns off
-                                                                and 0.054 ns at 150 mV.                        (pending)
+      in time step.                                             sine over the MN on-time and trtol 3 in the    reference runs (time-step document); the
+                                                                dead-time bench: within 0.034 ns and 0.018 mA  20 mV efficiency moves 0.32 to 0.69 points
+                                                                on the cells of the third delivery.            (pending)
 D9    Floating bias nodes drew crowbar current in      critical The cause was dlygate4sd3_1 in ulb_seq, which  idle_current (eff100), idle_disabled and
       every idle period at ss, 2.0 V.                           leaks 1.6 uA at ss, 2.0 V, 70 C; replaced.     disabled_current (idis), every corner and over
                                                                 Every bias node is also tied to a rail when    supply and temperature

@@ -86,6 +86,32 @@ reads 0.054 ns early, just outside the target of 0.05 ns. The efficiency at
 moves by 0.65 points, which is 0.0065 uW. The old settings read the 20 mV
 dead time 0.07 to 0.12 ns early.
 
+The comparison was repeated on the cells of commit ece8167, with the bias,
+delay element, MN driver and sequencer of the second delivery and the
+decoder lead of 3 (``make reference``, 2026-12-23, run folder
+build/reference/runs). The CI settings are the sign-off decks as they stand.
+The worst values over the locked cycles are given below.
+
+=============== ================= ================= ============== ========
+Run             Turn-off (mA)     Dead time (ns)    Efficiency (%) Points
+=============== ================= ================= ============== ========
+20 mV tt ref    -0.336 to +0.054  +0.381 to +0.388  -188.92        171,642
+20 mV tt CI     -0.328 to +0.071  +0.377 to +0.386  -188.23        16,888
+20 mV ss ref    -0.132 to +0.205  +0.803 to +0.810  -118.67        170,268
+20 mV ss CI     -0.129 to +0.224  +0.783 to +0.792  -118.35        16,602
+150 mV tt ref   -0.099 to +0.272  -0.209 to -0.207  89.32          171,605
+150 mV tt CI    -0.106 to +0.288  -0.243 to -0.179  89.33          19,290
+150 mV ss ref   +0.066 to +0.385  -0.015 to -0.012  89.82          170,794
+150 mV ss CI    +0.079 to +0.381  -0.023 to -0.021  89.83          19,265
+=============== ================= ================= ============== ========
+
+The turn-off current lies within 0.018 mA of the reference and the dead
+time within 0.034 ns at both inputs and both corners, inside the targets of
+0.05 mA and 0.05 ns. The efficiency at 150 mV lies within 0.01 points. At
+20 mV the efficiency is negative and moves by 0.69 points at tt and 0.32
+points at ss_cold, against the target of 0.2 points. That is 0.007 and
+0.003 uW of a 1.01 uW input, and it stays listed in signoff/pending.
+
 3. The 20 mV dead time
 ======================
 

@@ -5,7 +5,7 @@
 """Usage: plot_datasheet.py RUN_FOLDER DOC_FOLDER
 
 RUN_FOLDER is build/signoff/uluboost of a whole sign-off run. The model's
-sweeps come from spec/model/CORNER/model.log, the transistor points from the
+sweeps come from spec/model/CORNER/ulb_sweep.log, the transistor points from the
 logs of conv20, eff100 and conv150 at tt and of the agree bench's 40 mV run.
 """
 
@@ -26,7 +26,7 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
 def sweep(run, corner):
-    text = open(os.path.join(run, "spec", "model", corner, "model.log")).read()
+    text = open(os.path.join(run, "spec", "model", corner, "ulb_sweep.log")).read()
     _, rows = model.parse(text)
     adaptive = [row for row in rows if row["kind"] == "sweep"][:27]
     fixed = [row for row in rows if row["kind"] == "fixed"][:27]

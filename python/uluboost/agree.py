@@ -4,12 +4,10 @@
 
 import os
 import re
-import subprocess
 import sys
 
 from . import converter, model
-from .measure import POINTS, report
-from .rawfile import RawFileError, read
+from .measure import command, ngspice
 from .waveform import MeasureError
 
 BODY = ("benches/harvester.inc", "benches/converter.inc",
@@ -51,21 +49,10 @@ def converter_deck(root, header, netlist, vin_mv):
 def transistor_run(root, environment, folder, vin_mv, log):
     """Figures, locked codes and time points of one converter run."""
     os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, "converter.sp")
-    with open(path, "w") as handle:
-        handle.write(converter_deck(root, environment["SIGNOFF_HEADER"],
-                                    environment["SIGNOFF_NETLIST"], vin_mv))
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(result.stdout)
-    points = POINTS.findall(result.stdout)
-    if result.returncode != 0 or "aborted" in result.stdout or len(points) != 1:
-        raise MeasureError(f"{path}: ngspice failed, see {folder}/run.log")
-    try:
-        data = read(os.path.join(folder, "conv.raw"))
-    except RawFileError as error:
-        raise MeasureError(str(error)) from None
+    data, points = ngspice(folder, "converter",
+                           converter_deck(root, environment["SIGNOFF_HEADER"],
+                                          environment["SIGNOFF_NETLIST"], vin_mv),
+                           raw="conv.raw")
 
     cycles_log = []
     figures = dict(converter.measure(data, cycles_log))
@@ -76,8 +63,8 @@ def transistor_run(root, environment, folder, vin_mv, log):
         raise MeasureError(f"the {vin_mv} mV converter never locked")
     log.append(f"transistors at {vin_mv} mV: efficiency "
                f"{figures['eff_pct']:.4f} %, lock at cycle {lock}, codes "
-               f"{codes}, {points[0]} points")
-    return figures, codes, int(points[0])
+               f"{codes}, {points} points")
+    return figures, codes, points
 
 
 def code_difference(transistor_codes, model_low):
@@ -124,13 +111,7 @@ def bench(environment, root, log):
 
 
 def main():
-    log = []
-    try:
-        figures = bench(os.environ, os.getcwd(), log)
-    except (MeasureError, OSError) as error:
-        log.append(f"error: {error}")
-        figures = None
-    return report("agree", log, figures)
+    return command("agree", bench)
 
 
 if __name__ == "__main__":

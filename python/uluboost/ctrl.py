@@ -3,13 +3,11 @@
 # ============================================================================
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 from .dtedge import decoder
-from .measure import POINTS, report
-from .rawfile import RawFileError, read
+from .measure import ngspice, report
 from .waveform import MeasureError, at, mean, vector
 
 ROOT     = Path(__file__).resolve().parents[2]
@@ -161,29 +159,8 @@ def deck(header, cells, netlist, body):
 
 def simulate(folder, text):
     """Run the deck in folder; the raw data and the time points."""
-    path = os.path.join(folder, "ctrl.sp")
-    raw = os.path.join(folder, "ctrl.raw")
-    with open(path, "w") as handle:
-        handle.write(text)
-    if os.path.exists(raw):
-        os.remove(raw)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, "ctrl.log"), "w") as handle:
-        handle.write(result.stdout)
-    points = POINTS.findall(result.stdout)
-    if result.returncode != 0 or "aborted" in result.stdout or len(points) != 1:
-        raise MeasureError(f"{path}: ngspice failed, see {folder}/ctrl.log")
-    try:
-        data = read(raw)
-    except RawFileError as error:
-        raise MeasureError(str(error)) from None
-    return data, int(points[0])
+    return ngspice(folder, "ctrl", text)
 
-
-# ----------------------------------------------------------------------------
-# Measurement
-# ----------------------------------------------------------------------------
 
 def word(data, names, time, supply):
     t = vector(data, "time")

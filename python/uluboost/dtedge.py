@@ -8,7 +8,7 @@ import subprocess
 import sys
 
 from .deadtime import dead_time
-from .measure import POINTS, report
+from .measure import POINTS, command
 from .rawfile import RawFileError, read
 from .thresholds import DEFAULT
 from .waveform import MeasureError, first_crossing, vector
@@ -166,13 +166,7 @@ def bench(environment, root, log, thresholds=DEFAULT):
 
 
 def main():
-    log = []
-    try:
-        figures = bench(os.environ, os.getcwd(), log)
-    except (MeasureError, OSError) as error:
-        log.append(f"error: {error}")
-        figures = None
-    return report("dtedge", log, figures)
+    return command("dtedge", bench)
 
 
 if __name__ == "__main__":

@@ -2,12 +2,10 @@
 # logic.py  controller bench around the cycle model, under Icarus
 # ============================================================================
 
-import os
 import re
-import subprocess
 import sys
 
-from .measure import report
+from .measure import command, icarus, run_folder
 from .waveform import MeasureError
 
 SOURCES    = ("rtl/ulb_pkg.sv", "rtl/ulb_ctrl.sv", "model/ulb_model.sv",
@@ -34,40 +32,16 @@ def parse(text):
     return checks, failures
 
 
-def simulate(root, folder):
-    folder = os.path.abspath(folder)
-    binary = os.path.join(folder, "logic_tb.vvp")
-    command = ["iverilog", "-g2012", "-I", os.path.join(root, PARAMETERS),
-               "-o", binary, "-s", "logic_tb"]
-    compile_ = subprocess.run(command + [os.path.join(root, source)
-                                         for source in SOURCES],
-                              text=True, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT)
-    if compile_.returncode != 0:
-        raise MeasureError(f"iverilog failed: {compile_.stdout.strip()}")
-    result = subprocess.run(["vvp", "-n", binary], cwd=folder, text=True, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, "logic.log"), "w") as handle:
-        handle.write(result.stdout)
-    if result.returncode != 0:
-        raise MeasureError(f"vvp failed, see {folder}/logic.log")
-    return result.stdout
+def bench(environment, root, log):
+    text = icarus(root, run_folder(environment), "logic_tb", SOURCES,
+                  includes=(PARAMETERS,))
+    log.extend(line for line in text.splitlines() if line.startswith("FAIL"))
+    checks, failures = parse(text)
+    return [("failures", failures), ("checks", checks)]
 
 
 def main():
-    log = []
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        text = simulate(os.getcwd(), folder)
-        log.extend(line for line in text.splitlines() if line.startswith("FAIL"))
-        checks, failures = parse(text)
-        figures = [("failures", failures), ("checks", checks)]
-    except (MeasureError, OSError) as error:
-        log.append(f"error: {error}")
-        figures = None
-    return report("logic", log, figures)
+    return command("logic", bench)
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@
 import argparse
 import os
 import re
+import subprocess
 import sys
 
 from . import converter, modes
@@ -79,6 +80,71 @@ def report(prefix, log, figures):
     for name, value in figures:
         print(f"{name} = {format_value(value)}")
     return 0
+
+
+def command(prefix, bench):
+    """A command bench: bench(environment, root, log) gives the figures."""
+    log = []
+    try:
+        figures = bench(os.environ, os.getcwd(), log)
+    except (MeasureError, OSError) as error:
+        log.append(f"error: {error}")
+        figures = None
+    return report(prefix, log, figures)
+
+
+def run_folder(environment):
+    folder = environment.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return folder
+
+
+def ngspice(folder, name, text, raw=None):
+    """Run deck text as folder/name.sp in batch; its raw data and time points.
+
+    A raw file left by an earlier run is removed first, so that a run that
+    writes none cannot be read from it.
+    """
+    path = os.path.join(folder, f"{name}.sp")
+    raw = os.path.join(folder, raw or f"{name}.raw")
+    with open(path, "w") as handle:
+        handle.write(text)
+    if os.path.exists(raw):
+        os.remove(raw)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, text=True,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as handle:
+        handle.write(result.stdout)
+    points = POINTS.findall(result.stdout)
+    if result.returncode != 0 or "aborted" in result.stdout or len(points) != 1:
+        raise MeasureError(f"{path}: ngspice failed, see {log}")
+    try:
+        return read(raw), int(points[0])
+    except RawFileError as error:
+        raise MeasureError(str(error)) from None
+
+
+def icarus(root, folder, top, sources, includes=()):
+    """Compile sources under Icarus into folder, run top there; its output."""
+    folder = os.path.abspath(folder)
+    binary = os.path.join(folder, f"{top}.vvp")
+    compile_ = subprocess.run(
+        ["iverilog", "-g2012", "-o", binary, "-s", top]
+        + [f"-I{os.path.join(root, include)}" for include in includes]
+        + [os.path.join(root, source) for source in sources],
+        text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    if compile_.returncode != 0:
+        raise MeasureError(f"iverilog failed: {compile_.stdout.strip()}")
+    result = subprocess.run(["vvp", "-n", binary], cwd=folder, text=True,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    log = os.path.join(folder, f"{top}.log")
+    with open(log, "w") as handle:
+        handle.write(result.stdout)
+    if result.returncode != 0:
+        raise MeasureError(f"vvp failed, see {log}")
+    return result.stdout
 
 
 if __name__ == "__main__":

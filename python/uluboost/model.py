@@ -4,10 +4,9 @@
 
 import os
 import re
-import subprocess
 import sys
 
-from .measure import report
+from .measure import command, icarus
 from .waveform import MeasureError
 
 SOURCES = ("rtl/ulb_pkg.sv", "model/ulb_model.sv", "model/ulb_sweep.sv")
@@ -112,22 +111,9 @@ def parse(text):
 
 def run(root, folder, log):
     """Compile and run the sweep against the include in folder."""
-    folder = os.path.abspath(folder)
-    binary = os.path.join(folder, "ulb_sweep.vvp")
-    compile_ = subprocess.run(
-        ["iverilog", "-g2012", "-I", folder, "-o", binary, "-s", "ulb_sweep"]
-        + [os.path.join(root, source) for source in SOURCES],
-        text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    if compile_.returncode != 0:
-        raise MeasureError(f"iverilog failed: {compile_.stdout.strip()}")
-    result = subprocess.run(["vvp", "-n", binary], cwd=folder, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, "model.log"), "w") as handle:
-        handle.write(result.stdout)
-    if result.returncode != 0:
-        raise MeasureError(f"vvp failed, see {folder}/model.log")
-    figures, rows = parse(result.stdout)
-    log.extend(line for line in result.stdout.splitlines()
+    text = icarus(root, folder, "ulb_sweep", SOURCES, includes=(folder,))
+    figures, rows = parse(text)
+    log.extend(line for line in text.splitlines()
                if line.startswith(("sweep", "fixed", "deadloss")))
     return figures, rows
 
@@ -174,13 +160,7 @@ def bench(environment, root, log):
 
 
 def main():
-    log = []
-    try:
-        figures = bench(os.environ, os.getcwd(), log)
-    except (MeasureError, OSError) as error:
-        log.append(f"error: {error}")
-        figures = None
-    return report("model", log, figures)
+    return command("model", bench)
 
 
 if __name__ == "__main__":

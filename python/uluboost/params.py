@@ -3,12 +3,10 @@
 # ============================================================================
 
 import os
-import subprocess
 import sys
 
 from .dtedge import PACKAGE, decoder
-from .measure import POINTS, report
-from .rawfile import RawFileError, read
+from .measure import command, ngspice, run_folder
 from .waveform import MeasureError, at, first_crossing, integral, vector
 
 CYCLE_BODY   = "benches/params_cycle.inc"
@@ -121,25 +119,8 @@ def deck(root, header, netlist, title, body, extra, name):
 
 def simulate(folder, name, text):
     """Run one deck in folder; its raw data and time points."""
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(result.stdout)
-    points = POINTS.findall(result.stdout)
-    if result.returncode != 0 or "aborted" in result.stdout or len(points) != 1:
-        raise MeasureError(f"{path}: ngspice failed, see {folder}/{name}.log")
-    try:
-        return read(os.path.join(folder, f"{name}.raw")), int(points[0])
-    except RawFileError as error:
-        raise MeasureError(str(error)) from None
+    return ngspice(folder, name, text)
 
-
-# ----------------------------------------------------------------------------
-# Measurements
-# ----------------------------------------------------------------------------
 
 def edge(t, y, level, rising, start, stop, what):
     time = first_crossing(t, y, level, rising, start, stop)
@@ -342,19 +323,14 @@ def extract(environment, folder, log):
     return run(environment, folder, log)[0]
 
 
+def bench(environment, root, log):
+    values, points = run(environment, run_folder(environment), log, root)
+    return ([(name, values[key] * scale) for key, name, scale in FIGURES]
+            + [("points", points)])
+
+
 def main():
-    log = []
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        values, points = run(os.environ, folder, log)
-        figures = [(name, values[key] * scale) for key, name, scale in FIGURES]
-        figures.append(("points", points))
-    except (MeasureError, OSError) as error:
-        log.append(f"error: {error}")
-        figures = None
-    return report("params", log, figures)
+    return command("params", bench)
 
 
 if __name__ == "__main__":

@@ -2,12 +2,10 @@
 # reset.py  Icarus reset test of the controller
 # ============================================================================
 
-import os
 import re
-import subprocess
 import sys
 
-from .measure import report
+from .measure import command, icarus, run_folder
 from .waveform import MeasureError
 
 SOURCES = ("rtl/ulb_pkg.sv", "rtl/ulb_ctrl.sv", "benches/reset_tb.sv")
@@ -40,37 +38,19 @@ def parse(text):
 
 
 def simulate(root, folder, sources=SOURCES):
-    binary = os.path.abspath(os.path.join(folder, "reset_tb.vvp"))
-    compile_ = subprocess.run(["iverilog", "-g2012", "-o", binary, "-s", "reset_tb"]
-                              + [os.path.join(root, source) for source in sources],
-                              text=True, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT)
-    if compile_.returncode != 0:
-        raise MeasureError(f"iverilog failed: {compile_.stdout.strip()}")
-    result = subprocess.run(["vvp", "-n", binary], cwd=folder, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, "reset.log"), "w") as handle:
-        handle.write(result.stdout)
-    if result.returncode != 0:
-        raise MeasureError(f"vvp failed, see {folder}/reset.log")
-    return result.stdout
+    return icarus(root, folder, "reset_tb", sources)
+
+
+def bench(environment, root, log):
+    text = simulate(root, run_folder(environment))
+    log.extend(line for line in text.splitlines()
+               if CHECK.match(line) and CHECK.match(line).group(2) != "0")
+    checks, unknown = parse(text)
+    return [("unknown_outputs", unknown), ("checks", checks)]
 
 
 def main():
-    log = []
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        text = simulate(os.getcwd(), folder)
-        log.extend(line for line in text.splitlines()
-                   if CHECK.match(line) and CHECK.match(line).group(2) != "0")
-        checks, unknown = parse(text)
-        figures = [("unknown_outputs", unknown), ("checks", checks)]
-    except (MeasureError, OSError) as error:
-        log.append(f"error: {error}")
-        figures = None
-    return report("reset", log, figures)
+    return command("reset", bench)
 
 
 if __name__ == "__main__":
