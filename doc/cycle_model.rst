@@ -61,25 +61,26 @@ The parameters below come from block simulations at the corner
 blocks are the converter's schematics, with ulb_dly from its extracted
 layout.
 
-============ ====== ===================================================================
-Parameter    Unit   Block simulation
-============ ====== ===================================================================
-cx           F      LX from 0 V to Vout with MN, MP and the damper off, comparator and
-                    the 1 pF pad on LX, charge over Vout
-ron_n        ohm    MN on, about 5 mA
-ron_p        ohm    MP on through its drivers, about 5 mA
-vdiode       V      MP body diode, about 3 mA
-tn_off       s      MN gate through VDD/2 to its drain current at half the inductor current
-tdead_0..7   s      MN gate-off to MP gate-on with 0 to 7 legs, in a locked cycle
-ton_0, ton_63 s     MP on-time at codes 0 and 63
-tcmp         s      MP gate-off to the comparator strobe
-qvdd_N       C      VDD charge a cycle above the idle current at codes 2, 8, 24 and 38
-qvout_N      C      charge from VOUT into the pFET drivers and MP's gate, same codes
-iq           A      VDD current between switching windows
-ileak_p      A      MP off, LX at 100 mV
-ileak_n      A      MN off, LX at 100 mV
-pctrl        W      the synthesised controller on the kit's cells over a search
-============ ====== ===================================================================
+============== ====== ===================================================================
+Parameter      Unit   Block simulation
+============== ====== ===================================================================
+cx             F      LX from 0 V to Vout with MN, MP and the damper off, comparator and
+                      the 1 pF pad on LX, charge over Vout
+ron_n          ohm    MN on, about 5 mA
+ron_p          ohm    MP on through its drivers, about 5 mA
+vdiode         V      MP body diode, about 3 mA
+tn_off         s      MN gate through VDD/2 to the start of the LX rise, a line through the
+                      LX crossings of 0.1 and 0.5 Vout taken back to its level at MN turn-off
+tdead_0..7     s      MN gate-off to MP gate-on with 0 to 7 legs, in a locked cycle
+ton_0, ton_63  s      MP on-time at codes 0 and 63
+tcmp           s      MP gate-off to the comparator strobe
+qvdd_N         C      VDD charge a cycle above the idle current at codes 2, 8, 24 and 38
+qvout_N        C      charge from VOUT into the pFET drivers and MP's gate, same codes
+iq             A      VDD current between switching windows
+ileak_p        A      MP off, LX at 100 mV
+ileak_n        A      MN off, LX at 100 mV
+pctrl          W      the synthesised controller on the kit's cells over a search
+============== ====== ===================================================================
 
 The logic bench reads the typical set in ``model/tt/ulb_params.svh``, which
 ``make model-params`` writes from the model bench at tt and which is

@@ -267,7 +267,7 @@ than the corners, and the slow one's figure is mostly leakage at 100 C.
 =====================================
 
 The kit's device documentation gives the SPICE-valid domain of the 1.8 V
-FETs as |VDS|, |VGS| and |VBS| up to 1.95 V, and Vout of 2.0 V is itself
+FETs as magnitudes of VDS, VGS and VBS up to 1.95 V, and Vout of 2.0 V is itself
 50 mV beyond it. The largest drain-source and drain-gate voltages of MN and
 MP over the whole run (search cycles included) are given below, from the
 converter benches of the run.

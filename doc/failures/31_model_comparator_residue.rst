@@ -1,6 +1,6 @@
-==================================================
+====================================================
 Cycle model one to two codes low against transistors
-==================================================
+====================================================
 
 The first cut of the cycle model read the comparator's decision as high
 only while the turn-off residue flowed in MP's body diode beyond ``tcmp``.

@@ -1,6 +1,6 @@
-=============================================
+==============================================
 Controller flop passing data on a falling edge
-=============================================
+==============================================
 
 The first run of the ctrl bench at ff_hot read 102 nW where the others read
 33 to 58 nW. The code left the search sequence that the bench checks: a
