@@ -187,7 +187,12 @@ That run took 17 min 48 s and 108 CPU-minutes on eight cores of this
 machine, for 705,714 time points over 134 runs, and the fault reruns on
 top. The second delivery's CI took 8 min 51 s and 64 CPU-minutes. Each
 bench's `minutes` is three times its slowest run at about 15 ms a point.
-TWOCORE
+The two-core budget was checked on commit ece8167 with `taskset -c 0,1
+.ci/run` in a fresh clone with an empty HOME (same design, CI exit 0, same
+verdict). It took 81 min 0 s and 150 CPU-minutes, with 68.6 minutes in the
+converter's spec check and 10.8 minutes in its faults. That is over the
+60 minutes that a two-core machine allows, and it is listed in
+signoff/pending. The second delivery's two-core run took 37 min 29 s.
 
 doc/cycle100_tt.png shows locked cycle 14 of eff100 at tt from the same
 run.
