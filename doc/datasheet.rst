@@ -208,8 +208,8 @@ ulb_dly is drawn by layout/ulb_dly.tcl. Its layout is shown below.
 The area of each block is given below. ulb_dly is signoff's area figure of
 its drawn cell and the controller is the standard-cell area from the
 OpenROAD flow (69.7 um square die at 35 % utilisation). The other blocks are
-not drawn yet. Their figures are device area from tools/block_area.py
-(channel and diffusion of every FET, MIM and poly resistor area, the
+not drawn yet. Their figures are device area from tools/block_area.py on
+the netlists of commit fbfea1a, 2026-12-23 (channel and diffusion of every FET, MIM and poly resistor area, the
 Liberty area of kit cells), with no wiring, spacing, wells or guard rings,
 and are marked estimated. The drawn ulb_dly is 8.5 times its own device
 area of 1,360 um2, because it is made of small devices with matching
