@@ -6,16 +6,19 @@ uluboost input boost converter, SKY130, datasheet
 ==============
 
 uluboost is the input boost converter of an implantable biosensor's
-power-management unit on SKY130. It takes 20 to 150 mV from a harvester and
-charges a 1.6 to 2.0 V storage node through an external 10 uH inductor, in
-discontinuous conduction at 50 kHz. MN grounds the switch node LX for the
-1.0 us NON pulse, MP then passes the inductor current to the storage node
-for an on-time set by a 6-bit code in 2 ns steps, and a strobed comparator
-reads LX against Vout after MP opens. The controller binary-searches the
-code at every wake and then tracks it by one step a cycle, so that MP
-opens at zero current. The code also drives a nonlinear decoder of seven
-delay legs, so the dead time from MN turn-off to MP turn-on follows the
-time that LX needs to reach Vout (adaptive dead time).
+power-management unit on SKY130. It runs from 20 to 150 mV from a harvester
+and boosts into a 1.6 to 2.0 V storage node through an external 10 uH
+inductor, in discontinuous conduction at 50 kHz. MN grounds the switch node
+LX for the 1.0 us NON pulse, MP then passes the inductor current to the
+storage node for an on-time set by a 6-bit code in 2 ns steps, and a strobed
+comparator reads LX against Vout after MP opens. The controller
+binary-searches the code at every wake and then tracks it by one step a
+cycle, so that MP opens at zero current. The code also drives a nonlinear
+decoder of seven delay legs, so the dead time from MN turn-off to MP turn-on
+follows the time that LX needs to reach Vout (adaptive dead time). The
+storage node gains charge only above the break-even input of section 5;
+below it the converter still switches and locks, but the control and driver
+power that it draws from VOUT exceeds the power it delivers.
 
 Every analog block is a transistor-level xschem schematic, ulb_dly is drawn
 in Magic and simulated from its extraction, and the controller is
@@ -45,7 +48,8 @@ LX              inout     switch node, to the external inductor
 VIN             input     inductor input node, for the ring damper
 CLK             input     50 kHz clock
 NON             input     1.0 us nFET on-time pulse, rising with CLK
-EN              input     enable; low stops switching and the bias and keeps the code
+EN              input     enable; low stops switching and the bias and keeps the code;
+                          hold low until VDD is at least 1.6 V (section 3)
 RST_N           input     asynchronous reset of the controller, active low
 LOCK            output    the controller is tracking
 CODE5 to CODE0  output    on-time code, for test
@@ -62,13 +66,21 @@ R and C).
 ========================= ===================================================
 Quantity                  Range
 ========================= ===================================================
-Input Vin                 20 to 150 mV, harvester of 100 ohm behind 10 uF
+Input Vin                 20 to 150 mV, harvester of 100 ohm behind 10 uF;
+                          charge is gained only above the break-even input
+                          of section 5
 Storage node Vout = VDD   1.6 to 2.0 V
 Temperature               0 to 70 C
 Inductor                  10 uH, 0.3 ohm (Q of 10 at 50 kHz)
 Clock and NON             50 kHz, NON 1.0 us rising with CLK
 Switch node load          1 pF of pad and bond wire on LX
 ========================= ===================================================
+
+EN must be held low until VDD is at least 1.6 V. With EN high while VDD
+rises from 0, the bias can stay off, and the converter then starts only
+after EN is taken low and high again. The bias and converter benches of
+the project raise EN with the supply already up, and none of them ramps
+VDD.
 
 4. Results
 ==========

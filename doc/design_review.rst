@@ -134,3 +134,13 @@ D11   The 40 mV lock code is not checked.              low      At tt the agree 
                                                                 converter at 40 mV and compares its locked
                                                                 codes with the model's pair.
 ===== ================================================ ======== ============================================== ==============================================
+
+4. Later findings
+=================
+
+===== ================================================ ======== ============================================== ==============================================
+Item  Failing case                                     Severity Fix or reason for none                         Covered by
+===== ================================================ ======== ============================================== ==============================================
+L1    With EN high as VDD rises from 0 the bias can    medium   No circuit change; EN is held low until VDD    README, datasheet sections 1 and 3
+      stay off. Below break-even VOUT loses charge.             reaches 1.6 V. Break-even stated.
+===== ================================================ ======== ============================================== ==============================================

@@ -1,11 +1,15 @@
 # uluboost
 
 uluboost is the input boost converter of an implantable biosensor's
-power-management unit on SKY130. It takes 20 to 150 mV from a harvester and
-charges a 1.6 to 2.0 V storage node through an external 10 uH inductor, in
-discontinuous conduction at 50 kHz. MP opens at zero current, and the dead
-time from MN turn-off to MP turn-on adapts to the on-time code, so that the
-switch node reaches Vout as MP closes.
+power-management unit on SKY130. It runs from 20 to 150 mV from a harvester
+and boosts into a 1.6 to 2.0 V storage node through an external 10 uH
+inductor, in discontinuous conduction at 50 kHz. MP opens at zero current,
+and the dead time from MN turn-off to MP turn-on adapts to the on-time code,
+so that the switch node reaches Vout as MP closes. The storage node gains
+charge only above the break-even input given in section 5 of the datasheet,
+31.5 to 40.7 mV over the corners in the cycle model of the CI run of
+fbfea1a. Below it the converter still switches and locks, but the control
+and driver power that it draws from VOUT exceeds the power it delivers.
 
 ## 1. Block diagram
 
@@ -61,7 +65,7 @@ The subcircuit `uluboost` in spice/uluboost.spice has the ports below.
 | VIN | input | inductor input node, for the ring damper |
 | CLK | input | 50 kHz clock |
 | NON | input | 1.0 us nFET on-time pulse, rising with CLK |
-| EN | input | enable |
+| EN | input | enable; hold it low until VDD is at least 1.6 V, because with EN high while VDD rises from 0 the bias can stay off, and the converter then starts only after EN is taken low and high again |
 | RST_N | input | asynchronous reset of the controller, active low |
 | LOCK | output | the controller is tracking |
 | CODE5 to CODE0 | output | on-time code, for test |
